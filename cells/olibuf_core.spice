@@ -12,7 +12,7 @@ Xctl   AVDD AVSS EN_BIAS EN_AMP PRE CLOSE enb enb_n ena ena_n pch pch_n cls cls_
 +      olibuf_ctl
 Xbias  AVDD AVSS IBIAS enb enb_n ena ena_n iotap iotan iosp iosn idetp idetn
 +      olibuf_bias
-Xota   AVDD AVSS IN INN GN GP iotap iotan ena ena_n
+Xota   AVDD AVSS IN INN GN X GP iotap iotan ena ena_n
 +      olibuf_ota
 Xout   AVDD AVSS OUT GN GP X sw1 sw1_n sw2 sw2_n iosp iosn ena ena_n G
 +      olibuf_outstage

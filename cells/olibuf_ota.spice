@@ -2,7 +2,7 @@
 * olibuf_ota.spice  Two-stage Miller OTA with rail-to-rail input
 * ---------------------------------------------------------------------------
 
-.subckt olibuf_ota AVDD AVSS INP INN GN GP iotap iotan ena ena_n
+.subckt olibuf_ota AVDD AVSS INP INN GN X GP iotap iotan ena ena_n
 
 * ---------------------------------------------------------------------------
 * Reference diodes
@@ -60,13 +60,18 @@ XMPQ   vbpc  vbpc  AVDD AVDD sky130_fd_pr__pfet_01v8     w=2   l=2          ad=0
 * ---------------------------------------------------------------------------
 * Second stage and compensation
 * ---------------------------------------------------------------------------
-* XMN10 adds 30 uA to XMP9 to raise the second pole. The stack current stays
-* at the 10 uA of XMN9, because GP has no other path.
-XMP9   GN    o1    AVDD AVDD sky130_fd_pr__pfet_01v8     w=40  l=0.3  nf=4  ad=11.6  as=11.6  pd=82.32   ps=82.32        ; 40 uA, gm 0.55 mS, o1 inside the cascode range
-XMN9   GP    iotan AVSS AVSS sky130_fd_pr__nfet_01v8     w=4   l=2          ad=1.16  as=1.16  pd=8.58    ps=8.58   m=2   ; I_st 10 uA, GP down to 0.3 V
-XMN10  GN    iotan AVSS AVSS sky130_fd_pr__nfet_01v8     w=4   l=2          ad=1.16  as=1.16  pd=8.58    ps=8.58   m=6   ; 30 uA
-XRZ    o1    nc    AVSS      sky130_fd_pr__res_high_po   w=0.35 l=7                                                        ; about 7.9 kOhm, zero near the X pole
-XCC    nc    GN              sky130_fd_pr__cap_mim_m3_1  w=26  l=26                                                        ; 1.35 pF
+* NMOS second stage on X, the middle of the follower bias stack, referenced
+* to AVSS. The stack current I_st enters at GN and leaves at GP from two
+* sources of its own, so each follower gate is one bias diode away from the
+* driven node. The Miller current returns to o1, which sits on AVSS too, so
+* AVDD does not reach the first stage through XCC.
+XMP9   GN    iotap AVDD AVDD sky130_fd_pr__pfet_01v8     w=80  l=2    nf=8  ad=23.2  as=23.2  pd=164.6   ps=164.6        ; I_st 20 uA, two units of XMPR
+XMN8   GP    iotan AVSS AVSS sky130_fd_pr__nfet_01v8     w=16  l=2    nf=4  ad=4.64  as=4.64  pd=34.3    ps=34.3         ; I_st 20 uA out of GP
+XMPX   X     iotap AVDD AVDD sky130_fd_pr__pfet_01v8     w=600 l=2    nf=60 ad=174   as=174   pd=1235    ps=1235         ; 150 uA load of the second stage
+XMN9   X     o1    AVSS AVSS sky130_fd_pr__nfet_01v8     w=200 l=0.5  nf=20 ad=58    as=58    pd=411.6   ps=411.6        ; 150 uA, gm2 about 3 mS
+XRZ    o1    nc    AVSS      sky130_fd_pr__res_high_po   w=1    l=1                                                        ; nulling resistor
+XCC    nc    X               sky130_fd_pr__cap_mim_m3_1  w=26  l=26                                                        ; 1.35 pF
+XCH    X     AVSS            sky130_fd_pr__cap_mim_m3_1  w=38  l=38                                                        ; 3 pF gate hold
 
 * ---------------------------------------------------------------------------
 * Power-down
@@ -74,7 +79,7 @@ XCC    nc    GN              sky130_fd_pr__cap_mim_m3_1  w=26  l=26             
 * GN and GP are left open: the output stage holds them in power-down.
 XMSA   iotap ena   AVDD AVDD sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29  as=0.29  pd=2.58    ps=2.58         ; clamp
 XMSB   iotan ena_n AVSS AVSS sky130_fd_pr__nfet_01v8     w=1   l=0.15       ad=0.29  as=0.29  pd=2.58    ps=2.58         ; clamp
-XMSO   o1    ena   AVDD AVDD sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29  as=0.29  pd=2.58    ps=2.58         ; turns XMP9 off
+XMSO   o1    ena_n AVSS AVSS sky130_fd_pr__nfet_01v8     w=1   l=0.15       ad=0.29  as=0.29  pd=2.58    ps=2.58         ; turns XMN9 off
 XMSC   vbpc  ena   AVDD AVDD sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29  as=0.29  pd=2.58    ps=2.58         ; clamp
 XMSD   vbnc  ena_n AVSS AVSS sky130_fd_pr__nfet_01v8     w=1   l=0.15       ad=0.29  as=0.29  pd=2.58    ps=2.58         ; clamp
 XMSE   d1    ena_n AVSS AVSS sky130_fd_pr__nfet_01v8     w=1   l=0.15       ad=0.29  as=0.29  pd=2.58    ps=2.58         ; clamp

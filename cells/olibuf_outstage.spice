@@ -38,29 +38,36 @@ XMN1R  VB2 VB2 NB2 AVSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 XR2    NB2 AVSS AVSS sky130_fd_pr__res_high_po w=0.35 l=30
 
 * followers and their diodes
-* MNSF:MND = 13:1, so Ib = 130 uA at I_st = 10 uA. 0.5 uA/um keeps Vgs low
-* for reach. Bodies on OUT (deep n-well p-well).
-XMNSF  FN GN OUT OUT sky130_fd_pr__nfet_01v8_lvt W=260 L=0.5 nf=26
-+      ad=75.4 as=75.4 pd=535.08 ps=535.08
-XMND   GN GN X OUT sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=2
-+      ad=5.8 as=5.8 pd=41.16 ps=41.16
-* MPSF:MPD = 13:1. Shortest L and 0.33 uA/um, because the high |Vt| of the
+* MNSF:MND = 6:1 in 25 um fingers, so that I_st = Ib/6 = 20 uA. 0.1 uA/um
+* (weak inversion) keeps Vgs low for reach. Bodies on OUT (deep n-well
+* p-well).
+XMNSF  FN GN OUT OUT sky130_fd_pr__nfet_01v8_lvt W=1200 L=0.35 nf=48
++      ad=348 as=348 pd=2428 ps=2428
+XMND   GN GN X OUT sky130_fd_pr__nfet_01v8_lvt W=200 L=0.35 nf=8
++      ad=58 as=58 pd=404.6 ps=404.6
+* MPSF:MPD = 6:1, shortest L and 0.1 uA/um, because the high |Vt| of the
 * kit's pfet sets the reach at the low end. N-well on OUT.
-XMPSF  FP GP OUT OUT sky130_fd_pr__pfet_01v8 W=390 L=0.15 nf=39
-+      ad=113.1 as=113.1 pd=802.62 ps=802.62
-XMPD   GP GP X OUT sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=3
-+      ad=8.7 as=8.7 pd=61.74 ps=61.74
+XMPSF  FP GP OUT OUT sky130_fd_pr__pfet_01v8 W=1200 L=0.15 nf=48
++      ad=348 as=348 pd=2428 ps=2428
+XMPD   GP GP X OUT sky130_fd_pr__pfet_01v8 W=200 L=0.15 nf=8
++      ad=58 as=58 pd=404.6 ps=404.6
+
+* diode bypass
+* GN, X and GP move together above a few megahertz, so that the OTA's
+* output holds the follower gates and no gate pole enters the global loop.
+XCDN   GN X sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCDP   X GP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * fold of MNSF
 * Standing MP1 current of 100 uA covers MNSF's swing of about 35 uA per mA
 * and its share of a kick. The sources lose about 20% to channel-length
 * modulation at Vsd 0.3 V against the diode, so 13 and 16 units give 100 and
 * 130 uA.
-XMFN0  FN iosp AVDD AVDD sky130_fd_pr__pfet_01v8 W=65 L=0.25 nf=13
-+      ad=18.85 as=18.85 pd=137.54 ps=137.54
+XMFN0  FN iosp AVDD AVDD sky130_fd_pr__pfet_01v8 W=35 L=0.25 nf=7
++      ad=10.15 as=10.15 pd=74.06 ps=74.06
 * Ib, cut by SW1 together with MNSF
-XMFNS  FQ iosp AVDD AVDD sky130_fd_pr__pfet_01v8 W=80 L=0.25 nf=16
-+      ad=23.2 as=23.2 pd=169.28 ps=169.28
+XMFNS  FQ iosp AVDD AVDD sky130_fd_pr__pfet_01v8 W=75 L=0.25 nf=15
++      ad=21.75 as=21.75 pd=158.7 ps=158.7
 XMSW1F FN G1F FQ AVDD sky130_fd_pr__pfet_01v8 W=10 L=0.15
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 100 uA at 2.9 uA/um, short for a high fold pole
@@ -70,11 +77,11 @@ XMP1   G VB1 FN AVDD sky130_fd_pr__pfet_01v8 W=35 L=0.15 nf=10
 * fold of MPSF
 * Standing MN1 current of 127 uA, MP1's current plus the G load at 1 mA, so
 * that a lone follower carries about Ib at 1 mA.
-XMFP0  FP iosn AVSS AVSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=12
-+      ad=6.96 as=6.96 pd=54.96 ps=54.96
+XMFP0  FP iosn AVSS AVSS sky130_fd_pr__nfet_01v8 W=18 L=0.5 nf=9
++      ad=5.22 as=5.22 pd=41.22 ps=41.22
 * Ib, steered from FP to OUT by SW2 (the sink that replaces MPSF)
-XMFPS  FS iosn AVSS AVSS sky130_fd_pr__nfet_01v8 W=26 L=0.5 nf=13
-+      ad=7.54 as=7.54 pd=59.54 ps=59.54
+XMFPS  FS iosn AVSS AVSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=12
++      ad=6.96 as=6.96 pd=54.96 ps=54.96
 XMSW2F FP G2F FS AVSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMSW2O OUT G2O FS AVSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
@@ -85,8 +92,8 @@ XMN1   G VB2 FP AVSS sky130_fd_pr__nfet_01v8 W=34 L=0.15 nf=17
 
 * standing OUT sink
 * 110 uA, so that MPCS keeps its gain at no load
-XMSNK  OUT iosn AVSS AVSS sky130_fd_pr__nfet_01v8 W=22 L=0.5 nf=11
-+      ad=6.38 as=6.38 pd=50.38 ps=50.38
+XMSNK  OUT iosn AVSS AVSS sky130_fd_pr__nfet_01v8 W=30 L=0.5 nf=15
++      ad=8.7 as=8.7 pd=68.7 ps=68.7
 
 * G load
 * The diode at 1:32 of MPCS sets the DC loop gain (about 25) and so the
@@ -95,15 +102,8 @@ XMSNK  OUT iosn AVSS AVSS sky130_fd_pr__nfet_01v8 W=22 L=0.5 nf=11
 * and the local crossover no longer follow the diode's load-dependent gm.
 XMPG   G G AVDD AVDD sky130_fd_pr__pfet_01v8 W=20 L=0.25 nf=2
 +      ad=5.8 as=5.8 pd=41.16 ps=41.16
-XRZ    G GZ AVSS sky130_fd_pr__res_high_po w=1 l=1.2
-XCZ    GZ AVDD sky130_fd_pr__cap_mim_m3_1 w=85 l=85
-
-* follower gate hold
-* 2 pF on GN and GP keeps the follower gates still up to the local crossover.
-* Without it the gates ride on Cgs through the 5 kOhm of MND or MPD and the
-* local loop loses 30 to 40 deg.
-XCGN   GN AVSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XCGP   GP AVSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XRZ    G GZ AVSS sky130_fd_pr__res_high_po w=1 l=1.6
+XCZ    GZ AVDD sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * fold switch timing
 * Ib leaves a fold at once when its follower is switched off, but comes back

@@ -420,6 +420,41 @@ def bench_overrange(folder):
         emit(f"error_after_{label}_mv", (window_mean(t, out, stop - 200e-9, stop) - final) * 1e3)
 
 
+def log_interp(freq, values, point):
+    """Complex values at one frequency, interpolated on a log axis."""
+    freq = np.asarray(freq, dtype=float)
+    if point < freq[0] or point > freq[-1]:
+        raise MeasureError(f"{point:g} Hz lies outside the sweep")
+    values = np.asarray(values, dtype=complex)
+    where = np.log(point)
+    return complex(np.interp(where, np.log(freq), values.real),
+                   np.interp(where, np.log(freq), values.imag))
+
+
+def bench_loops(folder):
+    for load in LOADS:
+        table = read_table(os.path.join(folder, f"loops_{load}.dat"))
+        freq = column(table, "frequency")
+        admittance = complex_column(table, "y")
+        for point, label in ((2e6, "2m"), (8e6, "8m"), (24e6, "24m")):
+            emit(f"y_stage_{label}_{load}_ms", abs(log_interp(freq, admittance, point)) * 1e3)
+        for loop in ("local", "global"):
+            gain = loop_gain(complex_column(table, f"{loop}_vx"),
+                             complex_column(table, f"{loop}_vy"),
+                             complex_column(table, f"{loop}_iy"))
+            fc, pm = phase_margin(freq, gain)
+            emit(f"ugf_{loop}_{load}_mhz", fc / 1e6)
+            emit(f"pm_{loop}_{load}_deg", pm)
+            if loop == "global":
+                emit(f"loop_2m_{load}", abs(1 + log_interp(freq, gain, 2e6)))
+                ota = complex_column(table, "ota")
+                phase = np.degrees(np.unwrap(np.angle(ota)))
+                emit(f"ota_lag_{load}_deg", -float(np.interp(np.log(fc), np.log(freq), phase)))
+        emit(f"zout_2m_{load}_ohm", abs(log_interp(freq, complex_column(table, "zout"), 2e6)))
+        supply = complex_column(table, "supply")
+        emit(f"psrr_1m_{load}_db", -20 * math.log10(abs(log_interp(freq, supply, 1e6))))
+
+
 BENCHES = {
     "function": bench_function,
     "wakeup": bench_wakeup,
@@ -430,6 +465,7 @@ BENCHES = {
     "kicks": bench_kicks,
     "pd_pulse": bench_pd_pulse,
     "overrange": bench_overrange,
+    "loops": bench_loops,
 }
 
 

@@ -14,7 +14,7 @@ VEN    en_src   0        {dvdd}
 VOFF   off_src  0        0
 VIN    in_src   0        {vout}
 
-.nodeset v(iby)=0.7 v(ibl)=0.7 v(ibm)=0.7 v(ibg)=0.7 v(ibh)=0.7 v(ibz)=0.7 v(ibs)=0.7
+.nodeset v(iby)=0.7 v(ibl)=0.7 v(ibm)=0.7 v(ibg)=0.7 v(ibh)=0.7 v(ibz)=0.7 v(ibs)=0.7 v(iba)=0.7
 
 * ---------------------------------------------------------------------------
 * Copies
@@ -27,6 +27,8 @@ VIN    in_src   0        {vout}
 *    injection, local loop closed
 * z: closed buffer, AC current into OUT: Zout
 * s: closed buffer on its own AVDD: supply rejection
+* a: global loop open, AC on IN: the OTA's gain to X and the stage's from X
+*    to OUT
 
 IBY    vib      iby      10u
 RINY   in_src   iny      1k
@@ -120,11 +122,25 @@ XS     AVDDS 0 ins OUTS ibs enbs enas pres clss inns inns gs gs
 ILS    OUTS     0        0
 CLS    OUTS     0        50p
 
+VINA   ina_src  0        DC {vout} AC 1
+IBA    vib      iba      10u
+RINA   ina_src  ina      1k
+RENBA  en_src   enba     1k
+RENAA  en_src   enaa     1k
+RCLSA  en_src   clsa     1k
+RPREA  off_src  prea     1k
+XA     AVDD 0 ina OUTA iba enba enaa prea clsa inna inpa ga ga
++      s1a s1na s2a s2na s1a s1na s2a s2na olibuf_open
+LSA    OUTA     inna     1e6
+CSA    inna     0        1
+ILA    OUTA     0        0
+CLA    OUTA     0        50p
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save OUTY xl yl VZM#branch xg yg VZH#branch OUTZ OUTS
+save OUTY xl yl VZM#branch xg yg VZH#branch OUTZ OUTS OUTA xa.x
 
 foreach ma 0 1 2
   let iload = $ma * 1e-3
@@ -135,6 +151,7 @@ foreach ma 0 1 2
   alter ILH dc = $&iload
   alter ILZ dc = $&iload
   alter ILS dc = $&iload
+  alter ILA dc = $&iload
   ac dec 20 10k 1g
   let y_re = real(1 / v(OUTY))
   let y_im = imag(1 / v(OUTY))
@@ -154,7 +171,11 @@ foreach ma 0 1 2
   let zout_im = imag(v(OUTZ))
   let supply_re = real(v(OUTS))
   let supply_im = imag(v(OUTS))
-  wrdata loops_{$ma}ma.dat y_re y_im local_vx_re local_vx_im local_vy_re local_vy_im local_iy_re local_iy_im global_vx_re global_vx_im global_vy_re global_vy_im global_iy_re global_iy_im zout_re zout_im supply_re supply_im
+  let ota_re = real(v(xa.x))
+  let ota_im = imag(v(xa.x))
+  let stage_re = real(v(OUTA) / v(xa.x))
+  let stage_im = imag(v(OUTA) / v(xa.x))
+  wrdata loops_{$ma}ma.dat y_re y_im local_vx_re local_vx_im local_vy_re local_vy_im local_iy_re local_iy_im global_vx_re global_vx_im global_vy_re global_vy_im global_iy_re global_iy_im zout_re zout_im supply_re supply_im ota_re ota_im stage_re stage_im
 end
 .endc
 

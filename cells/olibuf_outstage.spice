@@ -77,11 +77,11 @@ XMP1   G VB1 FN AVDD sky130_fd_pr__pfet_01v8 W=35 L=0.15 nf=10
 * fold of MPSF
 * Standing MN1 current of 127 uA, MP1's current plus the G load at 1 mA, so
 * that a lone follower carries about Ib at 1 mA.
-XMFP0  FP iosn AVSS AVSS sky130_fd_pr__nfet_01v8 W=18 L=0.5 nf=9
-+      ad=5.22 as=5.22 pd=41.22 ps=41.22
+XMFP0  FP iosn AVSS AVSS sky130_fd_pr__nfet_01v8 W=14 L=0.5 nf=7
++      ad=4.06 as=4.06 pd=32.06 ps=32.06
 * Ib, steered from FP to OUT by SW2 (the sink that replaces MPSF)
-XMFPS  FS iosn AVSS AVSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=12
-+      ad=6.96 as=6.96 pd=54.96 ps=54.96
+XMFPS  FS iosn AVSS AVSS sky130_fd_pr__nfet_01v8 W=28 L=0.5 nf=14
++      ad=8.12 as=8.12 pd=64.12 ps=64.12
 XMSW2F FP G2F FS AVSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMSW2O OUT G2O FS AVSS sky130_fd_pr__nfet_01v8 W=10 L=0.15
@@ -92,17 +92,17 @@ XMN1   G VB2 FP AVSS sky130_fd_pr__nfet_01v8 W=34 L=0.15 nf=17
 
 * standing OUT sink
 * 110 uA, so that MPCS keeps its gain at no load
-XMSNK  OUT iosn AVSS AVSS sky130_fd_pr__nfet_01v8 W=30 L=0.5 nf=15
-+      ad=8.7 as=8.7 pd=68.7 ps=68.7
+XMSNK  OUT iosn AVSS AVSS sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=25
++      ad=14.5 as=14.5 pd=114.5 ps=114.5
 
 * G load
 * The diode at 1:32 of MPCS sets the DC loop gain (about 25) and so the
 * follower current swing of 30 to 35 uA per mA. RZ (0.77 kOhm) with CZ
 * (14.5 pF) takes over the G admittance above a few MHz, so that the G pole
 * and the local crossover no longer follow the diode's load-dependent gm.
-XMPG   G G AVDD AVDD sky130_fd_pr__pfet_01v8 W=20 L=0.25 nf=2
-+      ad=5.8 as=5.8 pd=41.16 ps=41.16
-XRZ    G GZ AVSS sky130_fd_pr__res_high_po w=1 l=1.6
+XMPG   G G AVDD AVDD sky130_fd_pr__pfet_01v8 W=4.67 L=0.18
++      ad=1.354 as=1.354 pd=9.92 ps=9.92
+XRZ    G GZ AVSS sky130_fd_pr__res_high_po w=1 l=1.2
 XCZ    GZ AVDD sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * fold switch timing

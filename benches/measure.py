@@ -89,6 +89,15 @@ def window_mean(t, v, start, stop):
     return float(np.mean(np.asarray(v)[inside]))
 
 
+def window_peak(t, v, start, stop):
+    """Largest |v| from start to stop."""
+    t = np.asarray(t)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points from {start:g} to {stop:g}")
+    return float(np.max(np.abs(np.asarray(v)[inside])))
+
+
 def value_at(x, y, point):
     x = np.asarray(x)
     if point < min(x[0], x[-1]) or point > max(x[0], x[-1]):
@@ -200,11 +209,12 @@ def bench_function(folder):
     ends = [3e-6, 5e-6, 7e-6, 9e-6]
     if t_ready > ends[0] - 1e-6:
         raise MeasureError(f"READY rose late, at {t_ready:g} s")
-    errors = [window_mean(t, out - vin, end - 200e-9, end) for end in ends]
+    # the worst |OUT-IN| of each window, so that a ring does not average out
+    errors = [window_peak(t, out - vin, end - 200e-9, end) for end in ends]
     emit("ready_us", t_ready * 1e6)
     for label, error in zip(("mid", "low", "high", "back"), errors):
         emit(f"err_{label}_mv", error * 1e3)
-    emit("track_error_mv", max(abs(error) for error in errors) * 1e3)
+    emit("track_error_mv", max(errors) * 1e3)
 
 
 def bench_wakeup(folder):
@@ -255,19 +265,73 @@ def complex_column(table, name):
 LOADS = ("0ma", "1ma", "2ma")
 
 
+KICK_AT = 0.2e-6
+
+
+def kick_damping(t, v, start):
+    """Damping ratio from the first two half-cycles after a small kick.
+
+    The deviation is taken from the level before the kick. The ratio of the
+    extreme of the second half-cycle to that of the first is the half-cycle
+    decrement of a second-order system. A deviation that never changes sign,
+    or whose second half-cycle stays under 2% of the first, reads as 1 (no
+    ring); a ring that grows reads negative.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    before = (t >= start - 0.1e-6) & (t < start)
+    after = t >= start
+    if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 20:
+        raise MeasureError("too little data around the kick")
+    d = v[after] - float(np.mean(v[before]))
+    peak = float(np.max(np.abs(d)))
+    if peak == 0:
+        raise MeasureError("the kick does not move OUT")
+    # the sign of the first clear excursion, then the half-cycles that follow
+    first_big = int(np.nonzero(np.abs(d) > 0.2 * peak)[0][0])
+    sign = np.sign(d[first_big])
+    flips = np.nonzero(sign * d[first_big:] < 0)[0]
+    if len(flips) == 0:
+        return 1.0, peak
+    half_one = sign * d[first_big:first_big + flips[0]]
+    rest = -sign * d[first_big + flips[0]:]
+    back = np.nonzero(rest < 0)[0]
+    half_two = rest[:back[0]] if len(back) else rest
+    first, second = float(np.max(half_one)), float(np.max(half_two))
+    if second < 0.02 * first:
+        return 1.0, peak
+    decrement = math.log(first / second)
+    return decrement / math.sqrt(math.pi ** 2 + decrement ** 2), peak
+
+
 def bench_stability(folder):
     worst = None
     for load in LOADS:
-        table = read_table(os.path.join(folder, f"stability_{load}.dat"))
+        table = read_table(os.path.join(folder, f"stability_v_{load}.dat"))
+        currents = read_table(os.path.join(folder, f"stability_i_{load}.dat"))
         freq = column(table, "frequency")
-        for loop in ("global", "local"):
+        if not np.array_equal(freq, column(currents, "frequency")):
+            raise MeasureError(f"the two injection runs at {load} differ in frequency")
+        table.update({name: value for name, value in currents.items() if name != "frequency"})
+        margins = {}
+        for loop in ("local", "global"):
             gain = loop_gain(complex_column(table, f"{loop}_vx"),
                              complex_column(table, f"{loop}_vy"),
                              complex_column(table, f"{loop}_iy"))
             fc, pm = phase_margin(freq, gain)
             emit(f"ugf_{loop}_{load}_mhz", fc / 1e6)
             emit(f"pm_{loop}_{load}_deg", pm)
-            worst = pm if worst is None else min(worst, pm)
+            margins[loop] = pm
+        # the global reading is a margin only where the local loop, closed
+        # during it, is stable
+        valid = [margins["local"]] + ([margins["global"]] if margins["local"] > 0 else [])
+        emit(f"global_valid_{load}", 1 if margins["local"] > 0 else 0)
+        kick = read_table(os.path.join(folder, f"kick_{load}.dat"))
+        zeta, peak = kick_damping(column(kick, "time"), column(kick, "outg"), KICK_AT)
+        emit(f"kick_zeta_{load}", zeta)
+        emit(f"kick_peak_{load}_mv", peak * 1e3)
+        least = min(valid)
+        worst = least if worst is None else min(worst, least)
     emit("pm_deg", worst)
 
 

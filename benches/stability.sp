@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* stability.sp  Global and local loop gain at 0, 1 and 2 mA
+* stability.sp  Global and local loop gain and kick damping, 0 to 2 mA
 * ---------------------------------------------------------------------------
 
 .include benches/olibuf_open.inc
@@ -18,95 +18,94 @@ VOFF   off_src  0        0
 VIN    in_src   0        {vout}
 
 * The operating point can settle on a zero-current bias state without a hint.
-.nodeset v(ibgv)=0.7 v(ibgi)=0.7 v(iblv)=0.7 v(ibli)=0.7
+.nodeset v(ibgv)=0.7 v(ibgi)=0.7 v(iblv)=0.7 v(ibli)=0.7 v(ibk)=0.7
 
 * ---------------------------------------------------------------------------
-* Four copies, one for each injection
+* Copies
 * ---------------------------------------------------------------------------
-* The loop gain comes from a voltage and a current injection at the same
-* break (the general feedback theorem), each in its own copy so that one AC
-* run gives both.
+* Each loop is broken where the rest of the circuit is stable. The local loop
+* is broken at the gate of MPCS with the global loop held open at AC: the
+* OTA's inverting input follows OUT through 1 MOhm and is held by 1 F. The
+* global loop is broken at the OTA's inverting input with the local loop
+* closed, which is stable where the local reading has a positive margin.
+* Each break has a series voltage and a shunt current injection (the general
+* feedback theorem), driven in two AC runs. The global copy, closed at DC,
+* also takes a 0.1 pC kick into OUT at 0.2 us in a transient.
 
-* global loop, voltage injection
-IBGV   vib      ibgv     10u
-RINGV  in_src   ingv     1k
-RENBGV en_src   enbgv    1k
-RENAGV en_src   enagv    1k
-RCLSGV en_src   clsgv    1k
-RPREGV off_src  pregv    1k
-XGV    AVDD 0 ingv OUTGV ibgv enbgv enagv pregv clsgv xgv ygv lgv lgv
-+      s1gv s1ngv s2gv s2ngv s1gv s1ngv s2gv s2ngv olibuf_open
-VZGV   xgv      ygv      DC 0 AC 1
-ILGV   OUTGV    0        0
-CLGV   OUTGV    0        50p
+* global loop and kick
+IBG    vib      ibg      10u
+RING   in_src   ing      1k
+RENBG  en_src   enbg     1k
+RENAG  en_src   enag     1k
+RCLSG  en_src   clsg     1k
+RPREG  off_src  preg     1k
+XG     AVDD 0 ing OUTG ibg enbg enag preg clsg xg yg gg gg
++      s1g s1ng s2g s2ng s1g s1ng s2g s2ng olibuf_open
+VZG    xg       yg       DC 0 AC 0
+IZG    0        xg       DC 0 AC 0
+ILG    OUTG     0        0
+CLG    OUTG     0        50p
+IKICK  0        OUTG     PWL(0 0 0.2u 0 0.20002u 1m 0.20008u 1m 0.2001u 0)
 
-* global loop, current injection
-IBGI   vib      ibgi     10u
-RINGI  in_src   ingi     1k
-RENBGI en_src   enbgi    1k
-RENAGI en_src   enagi    1k
-RCLSGI en_src   clsgi    1k
-RPREGI off_src  pregi    1k
-XGI    AVDD 0 ingi OUTGI ibgi enbgi enagi pregi clsgi xgi ygi lgi lgi
-+      s1gi s1ngi s2gi s2ngi s1gi s1ngi s2gi s2ngi olibuf_open
-VZGI   xgi      ygi      DC 0 AC 0
-IZGI   0        xgi      DC 0 AC 1
-ILGI   OUTGI    0        0
-CLGI   OUTGI    0        50p
-
-* local loop at the gate of MPCS, voltage injection
-IBLV   vib      iblv     10u
-RINLV  in_src   inlv     1k
-RENBLV en_src   enblv    1k
-RENALV en_src   enalv    1k
-RCLSLV en_src   clslv    1k
-RPRELV off_src  prelv    1k
-XLV    AVDD 0 inlv OUTLV iblv enblv enalv prelv clslv glv glv xlv ylv
-+      s1lv s1nlv s2lv s2nlv s1lv s1nlv s2lv s2nlv olibuf_open
-VZLV   xlv      ylv      DC 0 AC 1
-ILLV   OUTLV    0        0
-CLLV   OUTLV    0        50p
-
-* local loop, current injection
-IBLI   vib      ibli     10u
-RINLI  in_src   inli     1k
-RENBLI en_src   enbli    1k
-RENALI en_src   enali    1k
-RCLSLI en_src   clsli    1k
-RPRELI off_src  preli    1k
-XLI    AVDD 0 inli OUTLI ibli enbli enali preli clsli gli gli xli yli
-+      s1li s1nli s2li s2nli s1li s1nli s2li s2nli olibuf_open
-VZLI   xli      yli      DC 0 AC 0
-IZLI   0        xli      DC 0 AC 1
-ILLI   OUTLI    0        0
-CLLI   OUTLI    0        50p
+* local loop at the gate of MPCS
+IBL    vib      ibl      10u
+RINL   in_src   inl      1k
+RENBL  en_src   enbl     1k
+RENAL  en_src   enal     1k
+RCLSL  en_src   clsl     1k
+RPREL  off_src  prel     1k
+XL     AVDD 0 inl OUTL ibl enbl enal prel clsl nl pl xl yl
++      s1l s1nl s2l s2nl s1l s1nl s2l s2nl olibuf_open
+RSL    OUTL     nl       1e6
+CSL    nl       0        1
+VZL    xl       yl       DC 0 AC 0
+IZL    0        xl       DC 0 AC 0
+ILL    OUTL     0        0
+CLL    OUTL     0        50p
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save OUTGV xgv ygv xlv ylv VZGI#branch VZLI#branch
 
 foreach ma 0 1 2
   let iload = $ma * 1e-3
-  alter ILGV dc = $&iload
-  alter ILGI dc = $&iload
-  alter ILLV dc = $&iload
-  alter ILLI dc = $&iload
-  ac dec 50 10 1g
-  let global_vx_re = real(v(xgv))
-  let global_vx_im = imag(v(xgv))
-  let global_vy_re = real(v(ygv))
-  let global_vy_im = imag(v(ygv))
-  let global_iy_re = real(i(VZGI))
-  let global_iy_im = imag(i(VZGI))
-  let local_vx_re = real(v(xlv))
-  let local_vx_im = imag(v(xlv))
-  let local_vy_re = real(v(ylv))
-  let local_vy_im = imag(v(ylv))
-  let local_iy_re = real(i(VZLI))
-  let local_iy_im = imag(i(VZLI))
-  wrdata stability_{$ma}ma.dat global_vx_re global_vx_im global_vy_re global_vy_im global_iy_re global_iy_im local_vx_re local_vx_im local_vy_re local_vy_im local_iy_re local_iy_im
+  alter ILG dc = $&iload
+  alter ILL dc = $&iload
+
+  * voltage injection
+  alter @VZG[acmag] = 1
+  alter @VZL[acmag] = 1
+  alter @IZG[acmag] = 0
+  alter @IZL[acmag] = 0
+  save xg yg xl yl
+  ac dec 15 1k 1g
+  let global_vx_re = real(v(xg))
+  let global_vx_im = imag(v(xg))
+  let global_vy_re = real(v(yg))
+  let global_vy_im = imag(v(yg))
+  let local_vx_re = real(v(xl))
+  let local_vx_im = imag(v(xl))
+  let local_vy_re = real(v(yl))
+  let local_vy_im = imag(v(yl))
+  wrdata stability_v_{$ma}ma.dat global_vx_re global_vx_im global_vy_re global_vy_im local_vx_re local_vx_im local_vy_re local_vy_im
+
+  * current injection
+  alter @VZG[acmag] = 0
+  alter @VZL[acmag] = 0
+  alter @IZG[acmag] = 1
+  alter @IZL[acmag] = 1
+  save VZG#branch VZL#branch
+  ac dec 15 1k 1g
+  let global_iy_re = real(i(VZG))
+  let global_iy_im = imag(i(VZG))
+  let local_iy_re = real(i(VZL))
+  let local_iy_im = imag(i(VZL))
+  wrdata stability_i_{$ma}ma.dat global_iy_re global_iy_im local_iy_re local_iy_im
+
+  save OUTG
+  tran 1n 0.7u
+  wrdata kick_{$ma}ma.dat v(OUTG)
 end
 .endc
 

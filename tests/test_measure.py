@@ -220,6 +220,24 @@ def test_function_tracking_error_and_late_ready(tmp_path, capsys):
         measure.bench_function(str(tmp_path))
 
 
+def test_function_catches_a_ring_that_averages_out(tmp_path, capsys):
+    # 1 mV of offset with a 4.5 mV ring at 11.7 MHz over the last window of
+    # every level: the mean is about 1 mV, the worst error 5.5 mV
+    t = np.linspace(0, 9e-6, 90001)
+    vin = np.full_like(t, 0.9)
+    ring = 0.0045 * np.sin(2 * np.pi * 11.7e6 * t)
+    out = vin + 0.001 + ring
+    out[(t > 2.5e-6) & (t <= 3e-6)] = 0.9 - 0.001 - ring[(t > 2.5e-6) & (t <= 3e-6)]
+    ready = np.where(t > 1.6e-6, 1.8, 0.0)
+    write_table(tmp_path / "function.dat", {"time": t, "in": vin, "out": out, "ready": ready})
+    measure.bench_function(str(tmp_path))
+    text = capsys.readouterr().out
+    worst = float(text.split("track_error_mv = ")[1].split()[0])
+    assert worst == pytest.approx(5.5, abs=0.05)
+    first = float(text.split("err_mid_mv = ")[1].split()[0])
+    assert first == pytest.approx(5.5, abs=0.05)
+
+
 def sweep_tables(tmp_path, load, levels):
     turn = measure.HANDOFF_TURN
     t = np.linspace(0, 2 * turn, 4201)
@@ -304,3 +322,121 @@ def test_crossing_after_moves_past_each_edge():
     assert second == pytest.approx(6.0, abs=0.02)
     with pytest.raises(MeasureError):
         measure.crossing(t, pulses * 1.0, 0.5, +1, after=second)
+
+
+# ---------------------------------------------------------------------------
+# Stability: kick damping and the least valid margin
+# ---------------------------------------------------------------------------
+
+def kick_wave(zeta, freq=10e6, peak=2e-3, level=0.9):
+    t = np.linspace(0, 0.7e-6, 7001)
+    start = measure.KICK_AT
+    after = np.clip(t - start, 0, None)
+    w = 2 * np.pi * freq
+    if zeta < 1:
+        wd = w * math.sqrt(1 - zeta ** 2)
+        d = peak * np.exp(-zeta * w * after) * np.sin(wd * after)
+    else:
+        d = peak * (np.exp(-w * after / 4) - np.exp(-4 * w * after))
+    return t, level + np.where(t >= start, d, 0.0)
+
+
+@pytest.mark.parametrize("zeta", [0.05, 0.3, 0.6])
+def test_kick_damping_of_a_known_ring(zeta):
+    t, v = kick_wave(zeta)
+    found, _ = measure.kick_damping(t, v, measure.KICK_AT)
+    assert found == pytest.approx(zeta, abs=0.02)
+
+
+def test_kick_damping_without_ring_and_with_growth():
+    t, v = kick_wave(2.0)
+    assert measure.kick_damping(t, v, measure.KICK_AT)[0] == 1.0
+    t = np.linspace(0, 0.7e-6, 7001)
+    after = np.clip(t - measure.KICK_AT, 0, None)
+    growing = 0.9 + np.where(after > 0, 1e-4 * np.exp(2e6 * after) * np.sin(2 * np.pi * 10e6 * after), 0)
+    # a decrement of -ln(exp(2e6 * 50 ns)) = -0.1 per half-cycle
+    zeta, _ = measure.kick_damping(t, growing, measure.KICK_AT)
+    assert zeta == pytest.approx(-0.1 / math.sqrt(math.pi ** 2 + 0.01), abs=0.005)
+
+
+def test_kick_damping_fails_on_a_short_run():
+    t, v = kick_wave(0.3)
+    keep = t < measure.KICK_AT + 1e-9
+    with pytest.raises(MeasureError):
+        measure.kick_damping(t[keep], v[keep], measure.KICK_AT)
+
+
+def injections(freq, amp, r_driver=5e3, r_load=20e3, c_load=1e-12):
+    s = 2j * np.pi * freq
+    z_load = r_load / (1 + s * r_load * c_load)
+    vx = 1 / (1 + amp + r_driver / z_load)
+    vy = vx - 1
+    v = 1 / (1 / z_load + (1 + amp) / r_driver)
+    iy = v * (1 + amp) / r_driver
+    return vx, vy, iy
+
+
+def poles(freq, gain, *frequencies):
+    s = 2j * np.pi * freq
+    amp = np.full_like(s, gain)
+    for pole in frequencies:
+        amp = amp / (1 + s / (2 * np.pi * pole))
+    return amp
+
+
+def write_stability(folder, local_amps, global_amps, freq):
+    for load, local, global_ in zip(measure.LOADS, local_amps, global_amps):
+        voltages = {"frequency": freq}
+        currents = {"frequency": freq}
+        for name, amp in (("local", local), ("global", global_)):
+            vx, vy, iy = injections(freq, amp)
+            for part, value, columns in (("vx", vx, voltages), ("vy", vy, voltages), ("iy", iy, currents)):
+                columns[f"{name}_{part}_re"] = value.real
+                columns[f"{name}_{part}_im"] = value.imag
+        write_table(folder / f"stability_v_{load}.dat", voltages)
+        write_table(folder / f"stability_i_{load}.dat", currents)
+        t, v = kick_wave(0.4)
+        write_table(folder / f"kick_{load}.dat", {"time": t, "v(outg)": v})
+
+
+def figure(text, name):
+    return float(text.split(f"{name} = ")[1].split()[0])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stability_takes_the_least_margin(tmp_path, capsys, order):
+    freq = np.logspace(1, 9, 801)
+    good = poles(freq, 1000, 1e4, 80e6)
+    poor = poles(freq, 1000, 1e4, 3e6)
+    locals_ = [good, good, good]
+    globals_ = [good, poor, good][::order]
+    write_stability(tmp_path, locals_, globals_, freq)
+    measure.bench_stability(str(tmp_path))
+    text = capsys.readouterr().out
+    poor_load = measure.LOADS[1]
+    assert figure(text, "pm_deg") == pytest.approx(figure(text, f"pm_global_{poor_load}_deg"))
+    assert figure(text, "pm_deg") < 30
+    assert figure(text, "kick_zeta_0ma") == pytest.approx(0.4, abs=0.02)
+
+
+def test_stability_drops_a_global_reading_over_an_unstable_local_loop(tmp_path, capsys):
+    freq = np.logspace(1, 10, 901)
+    good = poles(freq, 1000, 1e4, 80e6)
+    unstable = poles(freq, 1000, 1e5, 2e6, 4e6)
+    worse = poles(freq, 3000, 1e5, 1e6, 2e6)
+    write_stability(tmp_path, [good, unstable, good], [good, worse, good], freq)
+    measure.bench_stability(str(tmp_path))
+    text = capsys.readouterr().out
+    assert figure(text, "global_valid_1ma") == 0
+    assert figure(text, "pm_global_1ma_deg") < figure(text, "pm_local_1ma_deg") < 0
+    assert figure(text, "pm_deg") == pytest.approx(figure(text, "pm_local_1ma_deg"))
+
+
+@pytest.mark.parametrize("missing", ["kick_2ma.dat", "stability_i_1ma.dat"])
+def test_stability_fails_without_a_run(tmp_path, missing):
+    freq = np.logspace(1, 9, 801)
+    good = poles(freq, 1000, 1e4, 80e6)
+    write_stability(tmp_path, [good] * 3, [good] * 3, freq)
+    os.remove(tmp_path / missing)
+    with pytest.raises(MeasureError):
+        measure.bench_stability(str(tmp_path))

@@ -3,15 +3,6 @@
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
-* Corner (edit these three lines for another corner)
-* ---------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-
-.include ../../cells/olibuf_bias.spice
-
-* ---------------------------------------------------------------------------
 * Supplies, enables and the bench current
 * ---------------------------------------------------------------------------
 * The 10 uA comes from its own supply so that it never counts in AVDD.
@@ -62,7 +53,6 @@ Vsdn  sdn psource 0
 
 .control
 set num_threads=1
-set noaskquit
 
 * ---------------------------------------------------------------------------
 * Enabled, receiver loads
@@ -77,9 +67,18 @@ let iotan_ua = i(Vmtn)*1e6
 let iosn_ua = i(Vmsn)*1e6
 let idetn_ua = i(Vmdn)*1e6
 let iotap_drop = v(AVDD) - v(iotap)
-echo "on: IBIAS $&v(IBIAS) V, block AVDD $&block_ua uA"
-echo "on: iotap $&iotap_ua iosp $&iosp_ua idetp $&idetp_ua uA, iotap pin $&iotap_drop V below AVDD"
-echo "on: iotan $&iotan_ua iosn $&iosn_ua idetn $&idetn_ua uA, iotan pin $&v(iotan) V"
+let ibias_v = v(IBIAS)
+let iotan_v = v(iotan)
+echo "ibias_v = $&ibias_v"
+echo "block_on_ua = $&block_ua"
+echo "iotap_ua = $&iotap_ua"
+echo "iosp_ua = $&iosp_ua"
+echo "idetp_ua = $&idetp_ua"
+echo "iotap_drop_v = $&iotap_drop"
+echo "iotan_ua = $&iotan_ua"
+echo "iosn_ua = $&iosn_ua"
+echo "idetn_ua = $&idetn_ua"
+echo "iotan_v = $&iotan_v"
 
 * ---------------------------------------------------------------------------
 * ena low: only idetp and idetn stay on
@@ -94,9 +93,13 @@ let idetp_ua = i(Vmdp)*1e6
 let iotan_ua = i(Vmtn)*1e6
 let iosn_ua = i(Vmsn)*1e6
 let idetn_ua = i(Vmdn)*1e6
-echo "ena low: block AVDD $&block_ua uA"
-echo "ena low: iotap $&iotap_ua iosp $&iosp_ua idetp $&idetp_ua uA"
-echo "ena low: iotan $&iotan_ua iosn $&iosn_ua idetn $&idetn_ua uA"
+echo "ena_low_block_ua = $&block_ua"
+echo "ena_low_iotap_ua = $&iotap_ua"
+echo "ena_low_iosp_ua = $&iosp_ua"
+echo "ena_low_idetp_ua = $&idetp_ua"
+echo "ena_low_iotan_ua = $&iotan_ua"
+echo "ena_low_iosn_ua = $&iosn_ua"
+echo "ena_low_idetn_ua = $&idetn_ua"
 
 * ---------------------------------------------------------------------------
 * enb low: everything off, IBIAS steered to AVSS
@@ -110,10 +113,12 @@ let block = -i(Vdd) - i(Vmtp) - i(Vmsp) - i(Vmdp)
 let outputs = abs(i(Vmtp)) + abs(i(Vmsp)) + abs(i(Vmdp)) + abs(i(Vmtn)) + abs(i(Vmsn)) + abs(i(Vmdn))
 meas tran block_a avg block from=1u to=2u
 meas tran outputs_a avg outputs from=1u to=2u
-meas tran ibias_v avg v(IBIAS) from=1u to=2u
+meas tran ibias_off avg v(IBIAS) from=1u to=2u
 let block_na = block_a*1e9
 let outputs_na = outputs_a*1e9
-echo "enb low: IBIAS $&ibias_v V, block AVDD $&block_na nA, all outputs together $&outputs_na nA"
+echo "off_ibias_v = $&ibias_off"
+echo "off_block_na = $&block_na"
+echo "off_outputs_na = $&outputs_na"
 alter Venb dc = $supply
 alter Venbn dc = 0
 alter Vena dc = $supply
@@ -124,8 +129,9 @@ alter Venan dc = 0
 * ---------------------------------------------------------------------------
 * Sink pins swept 0.5 V to 1.3 V below AVDD, source pins 0.5 V to 0.9 V
 * above AVSS; each output is printed as its range over nominal.
-foreach level 1.62 1.98
-  alter Vdd2 dc = $level
+foreach tag 162 198
+  let level = $tag / 100
+  alter Vdd2 dc = $&level
   alter Vsrc dc = 0.7
   dc Vsink 0.5 1.3 0.05
   let s1 = i(Vstp)/10u
@@ -137,7 +143,12 @@ foreach level 1.62 1.98
   let hi2 = vecmax(s2)
   let lo3 = vecmin(s3)
   let hi3 = vecmax(s3)
-  echo "sink   AVDD $level: iotap $&lo1 to $&hi1, iosp $&lo2 to $&hi2, idetp $&lo3 to $&hi3"
+  echo "sink_iotap_min_{$tag} = $&lo1"
+  echo "sink_iotap_max_{$tag} = $&hi1"
+  echo "sink_iosp_min_{$tag} = $&lo2"
+  echo "sink_iosp_max_{$tag} = $&hi2"
+  echo "sink_idetp_min_{$tag} = $&lo3"
+  echo "sink_idetp_max_{$tag} = $&hi3"
   alter Vsink dc = 0.8
   dc Vsrc 0.5 0.9 0.05
   let s4 = i(Vstn)/10u
@@ -149,7 +160,12 @@ foreach level 1.62 1.98
   let hi5 = vecmax(s5)
   let lo6 = vecmin(s6)
   let hi6 = vecmax(s6)
-  echo "source AVDD $level: iotan $&lo4 to $&hi4, iosn $&lo5 to $&hi5, idetn $&lo6 to $&hi6"
+  echo "source_iotan_min_{$tag} = $&lo4"
+  echo "source_iotan_max_{$tag} = $&hi4"
+  echo "source_iosn_min_{$tag} = $&lo5"
+  echo "source_iosn_max_{$tag} = $&hi5"
+  echo "source_idetn_min_{$tag} = $&lo6"
+  echo "source_idetn_max_{$tag} = $&hi6"
 end
 .endc
 

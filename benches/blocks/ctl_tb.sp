@@ -2,10 +2,6 @@
 * ctl_tb.sp  Delay, edge and leakage of olibuf_ctl
 * ---------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include cells/olibuf_ctl.spice
-
-.param vdd=1.8 dvdd=1.8
 .param rsource=1k cload=100f
 
 * ---------------------------------------------------------------------------

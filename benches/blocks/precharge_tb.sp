@@ -2,15 +2,7 @@
 * precharge_tb.sp  Input select switches: Ron, isolation, charge injection
 * ---------------------------------------------------------------------------
 
-* ---------------------------------------------------------------------------
-* Corner (edit these lines for another corner)
-* ---------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
 .csparam vddc={vdd}
-
-.include ../../cells/olibuf_precharge.spice
 
 * ---------------------------------------------------------------------------
 * Harness

@@ -2,11 +2,8 @@
 * seq_cosim_tb.sp  Co-simulated sequencer driving olibuf_ctl
 * ---------------------------------------------------------------------------
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include cells/olibuf_ctl.spice
 .include benches/seq_cosim.inc
 
-.param vdd=1.8 dvdd=1.8
 .param period=41.6667n
 
 * ---------------------------------------------------------------------------

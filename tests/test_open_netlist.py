@@ -82,3 +82,15 @@ def test_parser_refuses_a_stray_continuation(tmp_path):
     path.write_text("+ X1 a b cell\n")
     with pytest.raises(ValueError):
         subcircuits(str(path))
+
+
+def test_budget_core_joins_into_core():
+    core = subcircuits(os.path.join(ROOT, "cells", "olibuf_core.spice"))["olibuf_core"]
+    budget = subcircuits(os.path.join(ROOT, "benches", "olibuf_budget.inc"))["olibuf_budget"]
+
+    def rename(node):
+        return "AVDD" if node.startswith("AVDD_") else node
+
+    assert Counter(elements(core["body"], lambda node: node)) == Counter(elements(budget["body"], rename))
+    assert budget["ports"][:len(core["ports"])] == core["ports"]
+    assert all(port.startswith("AVDD_") for port in budget["ports"][len(core["ports"]):])

@@ -11,8 +11,16 @@ SIM     := signoff sim $(CONFIG)
 PYTHON  ?= python3
 
 BENCHES := function wakeup ac loadstep offset iq ipd handoff stability
+BLOCKS  := loops op budget bias_tb ctl_tb precharge_tb seq_cosim_tb ota_tb r2rdet_tb
+CROSSED := sf_cold fs_cold ff_hot_low ss_cold_fast_passives
 
-.PHONY: all run test rtl gmid $(BENCHES) kicks pd_pulse overrange vout-sweep clean
+# the crossed corners live in their own configuration
+SIMCONFIG = $(if $(filter $(CORNER),$(CROSSED)),signoff/olibuf_crossed.toml,$(CONFIG))
+
+comma := ,
+space := $(empty) $(empty)
+
+.PHONY: all run test rtl gmid $(BENCHES) $(BLOCKS) kicks pd_pulse overrange vout-sweep mismatch crossed-blocks clean
 
 all: rtl
 
@@ -48,11 +56,11 @@ test: rtl
 	@cat signoff/pending
 
 # ---------------------------------------------------------------------------
-# One bench at one corner (make ac CORNER=ss_cold)
+# One bench or block testbench at one corner (make ac CORNER=sf_cold)
 # ---------------------------------------------------------------------------
 
-$(BENCHES): rtl
-	$(SIM) $@ --corner $(CORNER)
+$(BENCHES) $(BLOCKS): rtl
+	signoff sim $(SIMCONFIG) $@ --corner $(CORNER)
 
 # ---------------------------------------------------------------------------
 # Recorded runs outside the locked rows
@@ -67,6 +75,21 @@ kicks pd_pulse overrange: rtl
 vout-sweep: rtl
 	mkdir -p records
 	$(SIM) stability --corner $(CORNER) --at vout=$(VOUT_STEPS) | tee records/vout_sweep_$(CORNER).txt
+
+# mismatch, 10 fixed-seed samples: hand-off and offset at the crossed cold
+# corners, wake-up at ss_cold and tt
+mismatch: rtl
+	mkdir -p records
+	signoff sim signoff/olibuf_crossed.toml handoff offset --corner sf_cold,fs_cold --samples 10 \
+	  --out build/signoff/mismatch_crossed | tee records/mismatch_crossed.txt
+	signoff sim $(CONFIG) wakeup --corner ss_cold,tt --samples 10 \
+	  --out build/signoff/mismatch_wakeup | tee records/mismatch_wakeup.txt
+
+# every block testbench once at each crossed corner
+crossed-blocks: rtl
+	mkdir -p records
+	signoff sim signoff/olibuf_crossed.toml $(BLOCKS) --corner $(subst $(space),$(comma),$(CROSSED)) \
+	  --at vout=0.9 --out build/signoff/crossed_blocks | tee records/crossed_blocks.txt
 
 clean:
 	rm -rf build

@@ -25,29 +25,48 @@ RPRE   off_src  PRE      1k
 * ---------------------------------------------------------------------------
 * Input ramps
 * ---------------------------------------------------------------------------
-* IN rests at 0.3 V, rises to AVDD-0.3 V in 10 us and falls back in 10 us.
-* Transients are used because DC sweeps under the kit's HSPICE
-* compatibility mode solve every point afresh and lose the detectors'
-* hysteresis. At 0.1 V/us a detector delay of 50 ns moves a trip point by
-* 5 mV in the direction of travel, which narrows the margins.
+* One run a load. First both followers are held on while IN rises from
+* 0.3 V to AVDD-0.3 V and falls back at 0.1 V/us, which gives each reach.
+* Then the detectors take over and IN makes the same trip, at 10 mV/us
+* from 0.45 V to 1.15 V, where every corner puts its thresholds. The
+* detectors run on a fraction of a microampere and lag a ramp by a few
+* hundred nanoseconds: at 0.1 V/us each threshold would move by about 25 mV
+* in the direction of travel, at 10 mV/us it moves by about 5 mV, and that
+* shift is left in the figures.
 
 .param vhigh = {vdd - 0.3}
-VIN    in_src   0        PWL(0 0.3 0.5u 0.3 10.5u {vhigh} 20.5u 0.3)
+.param fast = 0.1e6 slow = 0.01e6
+.param th1 = {0.5u + (vhigh - 0.3) / fast}
+.param th2 = {th1 + (vhigh - 0.3) / fast}
+.param tb0 = {th2 + 3u}
+.param tb1 = {tb0 + 0.15 / fast}
+.param tb2 = {tb1 + 0.7 / slow}
+.param tb3 = {tb2 + (vhigh - 1.15) / fast}
+.param tb4 = {tb3 + (vhigh - 1.15) / fast}
+.param tb5 = {tb4 + 0.7 / slow}
+.param tb6 = {tb5 + 0.15 / fast}
+.param tend = {tb6 + 0.5u}
+.csparam tstop = {tend}
+
+VIN    in_src   0        PWL(0 0.3 0.5u 0.3 {th1} {vhigh} {th2} 0.3
++                            {tb0} 0.3 {tb1} 0.45 {tb2} 1.15 {tb3} {vhigh}
++                            {tb4} 1.15 {tb5} 0.45 {tb6} 0.3)
 RIN    in_src   IN       1k
 
 * ---------------------------------------------------------------------------
 * Buffer with its hand-off control brought out
 * ---------------------------------------------------------------------------
-* With VMODE at 0 the detectors drive SW1 and SW2 as built. With VMODE at 1
-* both followers are held on whatever IN does, so OUT clips at each
-* follower's reach.
+* While mode is high both followers are held on whatever IN does, so OUT
+* clips at each follower's reach. mode falls 0.5 us after the held ramps
+* and the detectors drive SW1 and SW2 as built.
 
 XD     AVDD 0 IN OUT ibd EN_BIAS EN_AMP PRE CLOSE innd innd gd gd
 +      s1 s1n s2 s2n d1 d1n d2 d2n olibuf_open
 ILD    OUT      0        0
 CLD    OUT      0        50p
 
-VMODE  mode     0        0
+.param tmode = {th2 + 0.5u}
+VMODE  mode     0        PWL(0 1 {tmode} 1 {tmode + 10n} 0)
 .model held sw vt=0.5 vh=0.1 ron=1 roff=1e12
 .model built sw vt=0.5 vh=0.1 ron=1e12 roff=1
 SB1    s1       d1       mode  0  built
@@ -63,25 +82,25 @@ SH2N   s2n      AVDD     mode  0  held
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save IN OUT AVDD d1 d2 @m.xd.xout.xmnsf.msky130_fd_pr__nfet_01v8_lvt[id] @m.xd.xout.xmpsf.msky130_fd_pr__pfet_01v8[id]
+save IN OUT AVDD mode d1 d2 xd.gn xd.gp
+save @m.xd.xout.xmnsf.msky130_fd_pr__nfet_01v8_lvt[id] @m.xd.xout.xmpsf.msky130_fd_pr__pfet_01v8[id]
+save @m.xd.xota.xmp9.msky130_fd_pr__pfet_01v8[vdsat] @m.xd.xota.xmn8.msky130_fd_pr__nfet_01v8[vdsat]
 
+* ---------------------------------------------------------------------------
+* Held and built ramps at 0, 1 and 2 mA
+* ---------------------------------------------------------------------------
+* The reach of MNSF ends where GN comes within the saturation voltage of its
+* source XMP9 of AVDD, that of MPSF where GP comes within the saturation
+* voltage of its sink XMN8 of AVSS.
 foreach ma 0 1 2
   let iload = $ma * 1e-3
   alter ILD dc = $&iload
-
-  * followers held on, rising IN: reach of each
-  alter VMODE dc = 1
-  tran 5n 10.5u
+  tran 20n $&tstop
   let i_mnsf = @m.xd.xout.xmnsf.msky130_fd_pr__nfet_01v8_lvt[id]
   let i_mpsf = @m.xd.xout.xmpsf.msky130_fd_pr__pfet_01v8[id]
-  wrdata handoff_{$ma}ma_held.dat v(IN) v(OUT) i_mnsf i_mpsf
-
-  * as built, IN rising then falling
-  alter VMODE dc = 0
-  tran 5n 20.5u
-  let i_mnsf = @m.xd.xout.xmnsf.msky130_fd_pr__nfet_01v8_lvt[id]
-  let i_mpsf = @m.xd.xout.xmpsf.msky130_fd_pr__pfet_01v8[id]
-  wrdata handoff_{$ma}ma_built.dat v(IN) v(AVDD) v(OUT) v(d1) v(d2) i_mnsf i_mpsf
+  let vsat_gn = @m.xd.xota.xmp9.msky130_fd_pr__pfet_01v8[vdsat]
+  let vsat_gp = @m.xd.xota.xmn8.msky130_fd_pr__nfet_01v8[vdsat]
+  wrdata handoff_{$ma}ma.dat v(IN) v(AVDD) v(OUT) v(mode) v(d1) v(d2) v(xd.gn) v(xd.gp) vsat_gn vsat_gp i_mnsf i_mpsf
 end
 .endc
 

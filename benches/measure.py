@@ -271,76 +271,114 @@ def bench_stability(folder):
     emit("pm_deg", worst)
 
 
-HANDOFF_TURN = 10.5e-6
+def handoff_parts(table):
+    """Held and built parts of a hand-off run, each split at its turn.
 
-
-def handoff_levels(held, built):
-    """Trip points and reaches, in volts.
-
-    built: IN rising to HANDOFF_TURN and falling after it, detectors as built.
-    held: IN rising with both followers held on, so OUT clips at each reach.
+    The held part runs while mode is high, both followers on; the built
+    part after mode has fallen. Each part's IN rises to its peak and falls.
     """
-    t = column(built, "time")
-    vin = column(built, "in")
-    sw1, sw2 = column(built, "d1"), column(built, "d2")
-    high = 0.5 * float(np.max(column(built, "avdd")))
-    rising = t <= HANDOFF_TURN
-    falling = t >= HANDOFF_TURN
-    if np.count_nonzero(falling) < 2:
-        raise MeasureError("the run ends before IN turns down")
+    t = column(table, "time")
+    mode = column(table, "mode")
+    held = mode > 0.5
+    if np.count_nonzero(held) < 4 or np.count_nonzero(~held) < 4:
+        raise MeasureError("the run has no held and built parts")
+    start = int(np.argmax(~held))
+    if np.any(held[start:]):
+        raise MeasureError("mode rises again after the held part")
+    vin = column(table, "in")
+    parts = {}
+    for name, span in (("held", slice(0, start)), ("built", slice(start, len(t)))):
+        peak = span.start + int(np.argmax(vin[span]))
+        if peak - span.start < 2 or span.stop - peak < 2:
+            raise MeasureError(f"the {name} part does not rise and fall")
+        parts[name] = (slice(span.start, peak + 1), slice(peak, span.stop))
+    return parts
+
+
+def reach_end(vin, headroom, label):
+    """IN where a gate driver first runs out of headroom, or the ramp's end.
+
+    A follower whose driver never runs out is given the end of the ramp,
+    which can only understate its margin.
+    """
+    if headroom[0] <= 0:
+        raise MeasureError(f"the {label} driver has no headroom at the start of its ramp")
+    if np.all(headroom > 0):
+        return float(vin[-1])
+    return crossing(vin, headroom, 0.0, -1)
+
+
+def handoff_levels(table):
+    """Reaches and thresholds of one load, in volts.
+
+    reach_n: IN, rising with both followers held on, where AVDD - GN first
+    falls to the saturation voltage of the source that feeds GN.
+    reach_p: IN, falling with both held on, where GP first falls to the
+    saturation voltage of the sink that pulls it.
+    Thresholds are taken where d1 (SW1) and d2 (SW2) cross AVDD/2.
+    """
+    parts = handoff_parts(table)
+    vin = column(table, "in")
+    avdd = column(table, "avdd")
+    rise, fall = parts["held"]
+    headroom_n = avdd - column(table, "xd.gn") - column(table, "vsat_gn")
+    headroom_p = column(table, "xd.gp") - column(table, "vsat_gp")
     levels = {
-        "th_r": crossing(vin[rising], sw1[rising], high, +1),
-        "tl_r": crossing(vin[rising], sw2[rising], high, -1),
-        "th_f": crossing(vin[falling], sw1[falling], high, -1),
-        "tl_f": crossing(vin[falling], sw2[falling], high, +1),
+        "reach_n": reach_end(vin[rise], headroom_n[rise], "GN"),
+        "reach_p": reach_end(vin[fall], headroom_p[fall], "GP"),
     }
-    # With both followers held on, OUT stops following IN where a follower
-    # runs out of headroom. The top reach is the last time IN - OUT rises
-    # through 5 mV (a glitch at the bottom hand-over must not count) and the
-    # bottom reach the first time OUT - IN falls through it. A follower that
-    # still tracks at an end of the ramp is given that end, which can only
-    # understate its margin.
-    vin_held = column(held, "in")
-    error = vin_held - column(held, "out")
-    if error[-1] < 5e-3:
-        levels["reach_n"] = float(vin_held[-1])
-    else:
-        levels["reach_n"] = crossing(vin_held[::-1], error[::-1], 5e-3, -1) - 5e-3
-    if -error[0] < 5e-3:
-        levels["reach_p"] = float(vin_held[0])
-    else:
-        levels["reach_p"] = crossing(vin_held, -error, 5e-3, -1) + 5e-3
+    rise, fall = parts["built"]
+    sw1, sw2 = column(table, "d1"), column(table, "d2")
+    high = 0.5 * float(np.max(avdd))
+    levels["th_r"] = crossing(vin[rise], sw1[rise], high, +1)
+    levels["tl_r"] = crossing(vin[rise], sw2[rise], high, -1)
+    levels["th_f"] = crossing(vin[fall], sw1[fall], high, -1)
+    levels["tl_f"] = crossing(vin[fall], sw2[fall], high, +1)
     return levels
 
 
 def handoff_margins(levels):
+    """Margin of each threshold inside the overlap of the two reaches.
+
+    Falling thresholds are held against the reach of MPSF below them, rising
+    ones against the reach of MNSF above them. Hysteresis puts each rising
+    threshold above its falling one, so these four bound all of them.
+    """
     return {
-        "low": levels["tl_f"] - levels["reach_p"],
-        "high": levels["reach_n"] - levels["th_r"],
-        "falling": levels["th_f"] - levels["tl_f"],
-        "rising": levels["th_r"] - levels["tl_r"],
+        "tl_f": levels["tl_f"] - levels["reach_p"],
+        "th_f": levels["th_f"] - levels["reach_p"],
+        "tl_r": levels["reach_n"] - levels["tl_r"],
+        "th_r": levels["reach_n"] - levels["th_r"],
     }
 
 
 def bench_handoff(folder):
     worst = None
     for load in LOADS:
-        held = read_table(os.path.join(folder, f"handoff_{load}_held.dat"))
-        built = read_table(os.path.join(folder, f"handoff_{load}_built.dat"))
-        levels = handoff_levels(held, built)
-        for name, value in levels.items():
-            emit(f"{name}_{load}", value)
+        table = read_table(os.path.join(folder, f"handoff_{load}.dat"))
+        levels = handoff_levels(table)
+        for name in ("reach_p", "reach_n", "tl_f", "tl_r", "th_f", "th_r"):
+            emit(f"{name}_{load}", levels[name])
         margins = handoff_margins(levels)
         for name, value in margins.items():
             emit(f"margin_{name}_{load}_mv", value * 1e3)
 
+        # OUT-IN over the built ramps from 0.45 V up, which shows a buffer
+        # that rings; the settling after the held part is left out
+        vin = column(table, "in")
+        rise, fall = handoff_parts(table)["built"]
+        span = slice(rise.start, fall.stop)
+        error = (column(table, "out")[span] - vin[span])[vin[span] >= 0.45]
+        if len(error) < 2:
+            raise MeasureError("the built ramps never reach 0.45 V")
+        emit(f"out_error_pp_{load}_mv", float(np.ptp(error)) * 1e3)
+
         # follower currents 10 mV each side of every threshold
-        t, vin = column(built, "time"), column(built, "in")
         for name in ("tl_f", "tl_r", "th_f", "th_r"):
-            part = t >= HANDOFF_TURN if name.endswith("_f") else t <= HANDOFF_TURN
+            part = fall if name.endswith("_f") else rise
             for side, shift in (("below", -0.01), ("above", 0.01)):
                 for device in ("i_mnsf", "i_mpsf"):
-                    current = value_at(vin[part], column(built, device)[part], levels[name] + shift)
+                    current = value_at(vin[part], column(table, device)[part], levels[name] + shift)
                     emit(f"{device}_{name}_{side}_{load}_ua", current * 1e6)
 
         # the 1 mA load is printed, the row judges 0 and 2 mA

@@ -1,149 +1,241 @@
 * ---------------------------------------------------------------------------
 * olibuf_r2rdet.spice  Rail-to-rail hand-off level detectors
 * ---------------------------------------------------------------------------
-* TL = I R + Vsg of a pfet replica of MPSF, so it follows MPSF's reach.
-* TH = AVDD - I R - Vgs of an lvt replica of MNSF, so it follows MNSF's reach.
-* Each detector is an lvt pair starved at 1.25 uA with a mirror load, so it
-* trips where IN crosses its reference.
 
 .subckt olibuf_r2rdet AVDD AVSS IN sw1 sw1_n sw2 sw2_n idetp idetn enb enb_n
 
 * ---------------------------------------------------------------------------
 * Bias
 * ---------------------------------------------------------------------------
-* 5 uA in 8 units of 0.625 uA
-XBP    idetp idetp AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=8
-+      ad=2.32 as=2.32 pd=20.64 ps=20.64
-XBN    idetn idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=8
-+      ad=2.32 as=2.32 pd=20.64 ps=20.64
+* Both feeds are 1.25 uA. Mirrors use nf, so that mismatch averages over
+* the fingers.
+XBP    idetp idetp AVDD AVDD sky130_fd_pr__pfet_01v8 W=10 L=4 nf=5
++      ad=2.9 as=2.9 pd=22.9 ps=22.9
+XBN    idetn idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=5 L=10 nf=5
++      ad=1.45 as=1.45 pd=12.9 ps=12.9
+
+* ---------------------------------------------------------------------------
+* Reach replica of MPSF
+* ---------------------------------------------------------------------------
+* QL = Vhead + Vsg of one MPSF finger at 0.09 uA/um, MPSF's density at its
+* reach with no load. XRHL stands for the saturation voltage of XMN8, the
+* sink on GP, which is 0.10 V to 0.11 V at every corner at -40 C. XRL0 holds
+* the replica at Vsd of about 0.65 V, as MPSF sees at its reach. A change of
+* MPSF's width is followed by the replica's width alone (two fingers for
+* twice the width), at the same current.
+XFL    QL idetp AVDD AVDD sky130_fd_pr__pfet_01v8 W=18 L=4 nf=9
++      ad=5.22 as=5.22 pd=41.22 ps=41.22
+XRHL   QL QLS AVSS sky130_fd_pr__res_high_po w=0.35 l=47
+XRPL   DL0 AVSS QLS QLS sky130_fd_pr__pfet_01v8 W=25 L=0.15
++      ad=7.25 as=7.25 pd=50.58 ps=50.58
+XRL0   DL0 AVSS AVSS sky130_fd_pr__res_high_po w=0.35 l=79
+
+* ---------------------------------------------------------------------------
+* Reach replica of MNSF
+* ---------------------------------------------------------------------------
+* QH = AVDD - Vhead - Vgs of one MNSF finger at 0.09 uA/um, body on its
+* source. XRHH stands for the saturation voltage of XMP9, the source on GN,
+* and XRH0 holds the replica at Vds of about 0.3 V, as MNSF sees at its
+* reach. The stack current is mirrored from idetp as that of the MPSF
+* replica, so that an error of the feed moves QL and QH the same way and
+* the thresholds between them much less. A change of MNSF's width is
+* followed by the replica's width. XSWH cuts the stack in power-down.
+XSWH   HT enb_n AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.25
++      ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRHH   HT HN AVSS sky130_fd_pr__res_high_po w=0.35 l=47
+XRH0   HN DH0 AVSS sky130_fd_pr__res_high_po w=0.35 l=88
+XRNH   DH0 HN QH QH sky130_fd_pr__nfet_01v8_lvt W=25 L=0.35
++      ad=7.25 as=7.25 pd=50.58 ps=50.58
+XFN    NSH idetp AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=2
++      ad=1.16 as=1.16 pd=9.16 ps=9.16
+XDN    NSH NSH AVSS AVSS sky130_fd_pr__nfet_01v8 W=2 L=10 nf=2
++      ad=0.58 as=0.58 pd=5.16 ps=5.16
+XSH    QH NSH AVSS AVSS sky130_fd_pr__nfet_01v8 W=9 L=10 nf=9
++      ad=2.61 as=2.61 pd=23.22 ps=23.22
 
 * ---------------------------------------------------------------------------
 * Low detector: sw2 high below TL
 * ---------------------------------------------------------------------------
-
-* reference TL
-* 1.25 uA through 144 kOhm gives 0.18 V, the sink's saturation and margin
-XLR    VTL idetp AVDD AVDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=2
-+      ad=0.58 as=0.58 pd=5.16 ps=5.16
-* 0.4 uA/um at L 0.15, the density of MPSF at Ib. N-well on its source.
-XLD    QL QL VTL VTL sky130_fd_pr__pfet_01v8 W=3 L=0.15
-+      ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRLA   QL QLT AVSS sky130_fd_pr__res_high_po w=0.35 l=110.6
-XRLB   QLT AVSS AVSS sky130_fd_pr__res_high_po w=0.35 l=31.2
-
-* hysteresis
-* 0.625 uA into 32 kOhm raises TL by 20 mV while sw2 is high
-XLHS   HL idetp AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.5
+* IN is compared with QL by pair A and with QH by pair B, and the two pairs
+* share one mirror, so TL is a weighted mean of the two reaches. Tails of
+* 4:3 put it 3/7 of the way from QL to QH where the reaches lie close, and
+* about 2 n kT/q above QL where they lie far apart. While EL is high XLH
+* takes 2/3 of a tail unit out of OL, which raises TL_r about 10 mV above
+* TL_f at -40 C and 30 mV to 40 mV at the wide corners. That current must
+* stay below the difference of the two tails, or TL_r runs off towards QH.
+XLA1   LD IN SLA AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
++      ad=2.9 as=2.9 pd=20.58 ps=20.58
+XLA2   OL QL SLA AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
++      ad=2.9 as=2.9 pd=20.58 ps=20.58
+XLTA   SLA idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=4
++      ad=1.16 as=1.16 pd=10.32 ps=10.32
+XLB1   LD IN SLB AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
++      ad=2.9 as=2.9 pd=20.58 ps=20.58
+XLB2   OL QH SLB AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
++      ad=2.9 as=2.9 pd=20.58 ps=20.58
+XLTB   SLB idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=3 L=20 nf=3
++      ad=0.87 as=0.87 pd=7.74 ps=7.74
+* short and wide for a low Vsg: L = 4 um needs 1.2 V at ss, -40 C, which
+* leaves the pairs no headroom
+XLD    LD LD AVDD AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.25 nf=2
++      ad=11.6 as=11.6 pd=81.16 ps=81.16
+XLM    OL LD AVDD AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.25 nf=2
++      ad=11.6 as=11.6 pd=81.16 ps=81.16
+XLH1   LH idetn LH2 AVSS sky130_fd_pr__nfet_01v8 W=1 L=20
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLHW   QLT sw2_n HL AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
+XLH2   LH2 idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=10
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* comparator
-* 4 um by 1 um lvt pair for about 3 mV of offset. The mirror runs at
-* 0.15 uA/um to keep its Vsg low enough for the pair's headroom.
-XLT    TLT idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2
-+      ad=0.58 as=0.58 pd=5.16 ps=5.16
-XL1    DL IN TLT AVSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58
-XL2    ML VTL TLT AVSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLM    ML ML AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.25
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLL    DL ML AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.25
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLHW   OL EL LH AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------------------
 * High detector: sw1 high above TH
 * ---------------------------------------------------------------------------
-
-* reference TH
-* 1.25 uA through 188 kOhm gives 0.24 V, the source's saturation and margin
-XRHA   AVDD PHT AVSS sky130_fd_pr__res_high_po w=0.35 l=31.2
-XRHB   PHT PH AVSS sky130_fd_pr__res_high_po w=0.35 l=154.2
-* 0.5 uA/um at L 0.5, the density of MNSF at Ib. Body on its source, in its
-* own deep n-well p-well as MNSF.
-XHD    PH PH VTH VTH sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5
-+      ad=0.725 as=0.725 pd=5.58 ps=5.58
-XHR    VTH idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2
-+      ad=0.58 as=0.58 pd=5.16 ps=5.16
-
-* hysteresis
-* 0.625 uA out of 32 kOhm lowers TH by 20 mV while sw1 is high
-XHHS   HH idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=1
+* As the low detector with tails of 5:4, 4/9 of the way from QL to QH.
+* XHH takes its current out of OH while EH is high.
+XHA1   HD IN SHA AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
++      ad=2.9 as=2.9 pd=20.58 ps=20.58
+XHA2   OH QL SHA AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
++      ad=2.9 as=2.9 pd=20.58 ps=20.58
+XHTA   SHA idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=5
++      ad=1.45 as=1.45 pd=12.9 ps=12.9
+XHB1   HD IN SHB AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
++      ad=2.9 as=2.9 pd=20.58 ps=20.58
+XHB2   OH QH SHB AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
++      ad=2.9 as=2.9 pd=20.58 ps=20.58
+XHTB   SHB idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=4
++      ad=1.16 as=1.16 pd=10.32 ps=10.32
+XHD    HD HD AVDD AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.25 nf=2
++      ad=11.6 as=11.6 pd=81.16 ps=81.16
+XHM    OH HD AVDD AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.25 nf=2
++      ad=11.6 as=11.6 pd=81.16 ps=81.16
+XHH1   HH idetn HH2 AVSS sky130_fd_pr__nfet_01v8 W=1 L=20
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHHW   PHT sw1 HH AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
+XHH2   HH2 idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=10
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* comparator
-XHT    THT idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=2
-+      ad=0.58 as=0.58 pd=5.16 ps=5.16
-XH1    DH IN THT AVSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58
-XH2    MH VTH THT AVSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58
-XHM    MH MH AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.25
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58
-XHL    DH MH AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.25
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHHW   OH EH HH AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------------------
 * Output stages and logic
 * ---------------------------------------------------------------------------
-* DL and DH only fall to the pair's tail, 0.3 V to 0.7 V, so each drives a
-* PMOS stage sized as its mirror and loaded by 0.625 uA. EL and EH then swing
-* rail to rail, and no inverter sees a mid-level input.
-XLS    EL DL AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.25
+* OL and OH fall only to the tail level, 0.2 V to 0.6 V, so each drives a
+* PMOS stage. EL and EH are high while IN is below the threshold.
+XLS    EL OL AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.25
 +      ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLK    EL idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=1
+XLK    EL idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=10
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHS    EH DH AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.25
+XHS    EH OH AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.25
 +      ad=1.16 as=1.16 pd=8.58 ps=8.58
-XHK    EH idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=1
+XHK    EH idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=10
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* sw2, sw2_n
-XG1N   sw2 EL AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25
+* requests
+* EL is high while IN is below TL, EH while IN is below TH.
+XG1N   ELB EL AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25
 +      ad=0.145 as=0.145 pd=1.58 ps=1.58
-XG1P   sw2 EL AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
+XG1P   ELB EL AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG2N   sw2_n sw2 AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25
+XG2N   EHB EH AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25
 +      ad=0.145 as=0.145 pd=1.58 ps=1.58
-XG2P   sw2_n sw2 AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
+XG2P   EHB EH AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* sw1_n = NAND(EH, sw2_n), sw1
-* Gating by sw2_n keeps the two followers from being off together, even
-* at a corner where the overlap closes and TH falls below TL.
-XG4NA  sw1_n EH G4M AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
+* interlock delays
+* Each follower is switched off only once the other has been enabled for
+* about 300 ns, the time a released follower gate takes to slew by a Vgs at
+* the stack current. Switched at once, both followers would be off together
+* for about 200 ns, and OUT jumps by 0.2 V at ss, -40 C, 2 mA. ED1 follows
+* sw1_n and ED2 follows sw2_n, each rising late and falling at once: the
+* 0.24 uA of the starved device charges 100 fF through about 0.8 V.
+XD1P   KD1 sw1_n AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG4NB  G4M sw2_n AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG4PA  sw1_n EH AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG4PB  sw1_n sw2_n AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG5N   sw1 sw1_n AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25
+XD1N   KD1 sw1_n KD1S AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25
 +      ad=0.145 as=0.145 pd=1.58 ps=1.58
-XG5P   sw1 sw1_n AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
+XD1S   KD1S idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=10
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD1C   KD1 AVSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XD1BN  ED1 KD1 AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25
++      ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD1BP  ED1 KD1 AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD2P   KD2 sw2_n AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD2N   KD2 sw2_n KD2S AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25
++      ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD2S   KD2S idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=10
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD2C   KD2 AVSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XD2BN  ED2 KD2 AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25
++      ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD2BP  ED2 KD2 AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* sw2 = EL and ED1
+XG3NA  sw2_n EL G3M AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG3NB  G3M ED1 AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG3PA  sw2_n EL AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG3PB  sw2_n ED1 AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG4N   sw2 sw2_n AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25
++      ad=0.145 as=0.145 pd=1.58 ps=1.58
+XG4P   sw2 sw2_n AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* sw1 = EHB and ELB and ED2
+* ELB gives the low detector priority: where TH lies below TL, IN between
+* them keeps MNSF on.
+XG5NA  sw1_n EHB G5M AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG5NB  G5M ELB G5L AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG5NC  G5L ED2 AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG5PA  sw1_n EHB AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG5PB  sw1_n ELB AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG5PC  sw1_n ED2 AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG6N   sw1 sw1_n AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25
++      ad=0.145 as=0.145 pd=1.58 ps=1.58
+XG6P   sw1 sw1_n AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------------------
 * Power-down
 * ---------------------------------------------------------------------------
-* Bias lines go to their rails. DL is held low and DH high, and EH is pulled
-* low, so sw1 = sw2 = 0 and no gate floats. ML is pulled up so that the
-* mirror cannot leak into DL.
+* Feeds and mirror gates go to their rails, the replica levels and the
+* delay nodes to AVSS. OL is held high and EL low, OH low so that EH is high,
+* and so sw1 = sw2 = 0.
 XPBP   idetp enb AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPBN   idetn enb_n AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.5
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPDL   DL enb_n AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
+XPNS   NSH enb_n AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.5
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPDH   DH enb AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
+XPQL   QL enb_n AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.5
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPML   ML enb AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
+XPHN   HN enb_n AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.5
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPEH   EH enb_n AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
+XPQH   QH enb_n AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.5
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPOL   OL enb AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPEL   EL enb_n AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPOH   OH enb_n AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPK1   KD1 enb_n AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPK2   KD2 enb_n AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPLD   LD enb AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPHD   HD enb AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends olibuf_r2rdet

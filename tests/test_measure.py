@@ -4,6 +4,7 @@
 
 import math
 import os
+import shutil
 import sys
 
 import numpy as np
@@ -220,41 +221,131 @@ def test_function_tracking_error_and_late_ready(tmp_path, capsys):
         measure.bench_function(str(tmp_path))
 
 
-def sweep_tables(tmp_path, load, levels):
-    turn = measure.HANDOFF_TURN
-    t = np.linspace(0, 2 * turn, 4201)
-    vin = np.where(t <= turn, 0.45 + 1.05 * t / turn, 1.5 - 1.05 * (t - turn) / turn)
-    rising = t <= turn
-    sw1 = np.where(rising, vin > levels["th_r"], vin > levels["th_f"]) * 1.8
-    sw2 = np.where(rising, vin < levels["tl_r"], vin < levels["tl_f"]) * 1.8
-    built = {
-        "time": t, "v(in)": vin, "v(avdd)": np.full_like(t, 1.8), "v(out)": vin,
-        "v(d1)": sw1, "v(d2)": sw2,
-        "i_mnsf": np.full_like(t, 130e-6), "i_mpsf": np.full_like(t, 120e-6),
+def handoff_table(levels, avdd=1.8, vsat=0.1, points=2001):
+    """A hand-off run with known reaches and thresholds.
+
+    Held part: IN 0.3 V to 1.5 V and back with GN = IN + Vgs and GP = IN -
+    Vsg, so that each driver runs out of headroom exactly at its reach.
+    Built part: the same trip with d1 and d2 switching at the thresholds.
+    """
+    ramp = np.linspace(0.3, 1.5, points)
+    vin = np.concatenate([ramp, ramp[::-1], ramp[1:], ramp[::-1]])
+    t = np.arange(len(vin)) * 10e-9
+    held = np.arange(len(vin)) < 2 * points
+    rising = np.concatenate([np.ones(points, bool), np.zeros(points, bool),
+                             np.ones(points - 1, bool), np.zeros(points, bool)])
+    gn = vin + (avdd - vsat - levels["reach_n"])
+    gp = vin - (levels["reach_p"] - vsat)
+    sw1 = np.where(rising, vin > levels["th_r"], vin > levels["th_f"]) * avdd
+    sw2 = np.where(rising, vin < levels["tl_r"], vin < levels["tl_f"]) * avdd
+    return {
+        "time": t, "v(in)": vin, "v(avdd)": np.full_like(t, avdd), "v(out)": vin,
+        "v(mode)": held * 1.8, "v(d1)": sw1 * ~held, "v(d2)": sw2 * ~held,
+        "v(xd.gn)": gn, "v(xd.gp)": gp,
+        "vsat_gn": np.full_like(t, vsat), "vsat_gp": np.full_like(t, vsat),
+        "i_mnsf": np.where(sw1 * ~held > 0, 0.0, 130e-6),
+        "i_mpsf": np.where(sw2 * ~held > 0, 0.0, 120e-6),
     }
-    t_held = t[rising]
-    vin_held = vin[rising]
-    out_held = np.clip(vin_held, levels["reach_p"], levels["reach_n"])
-    # a 10 mV dip where MPSF takes over, which must not count as a reach
-    out_held[np.abs(vin_held - levels["reach_p"] - 0.03) < 0.002] -= 0.010
-    held = {"time": t_held, "v(in)": vin_held, "v(out)": out_held,
-            "i_mnsf": np.full_like(t_held, 130e-6), "i_mpsf": np.full_like(t_held, 130e-6)}
-    write_table(tmp_path / f"handoff_{load}_held.dat", held)
-    write_table(tmp_path / f"handoff_{load}_built.dat", built)
 
 
-def test_handoff_levels_and_margin(tmp_path, capsys):
-    good = {"reach_p": 0.70, "tl_f": 0.7905, "tl_r": 0.8105, "th_f": 0.8305, "th_r": 0.8505, "reach_n": 0.95}
-    tight = dict(good, reach_n=0.8705)
-    for order in ((good, tight), (tight, good)):
-        sweep_tables(tmp_path, "0ma", order[0])
-        sweep_tables(tmp_path, "1ma", dict(good, reach_n=0.86))
-        sweep_tables(tmp_path, "2ma", order[1])
+GOOD = {"reach_p": 0.70, "tl_f": 0.7905, "tl_r": 0.8105, "th_f": 0.8305, "th_r": 0.8505, "reach_n": 0.95}
+
+
+def test_handoff_levels_of_a_known_run():
+    levels = measure.handoff_levels(handoff_table(GOOD))
+    for name, value in GOOD.items():
+        assert levels[name] == pytest.approx(value, abs=1e-3), name
+    margins = measure.handoff_margins(levels)
+    assert margins["tl_f"] == pytest.approx(0.0905, abs=1e-3)
+    assert margins["th_f"] == pytest.approx(0.1305, abs=1e-3)
+    assert margins["tl_r"] == pytest.approx(0.1395, abs=1e-3)
+    assert margins["th_r"] == pytest.approx(0.0995, abs=1e-3)
+
+
+def test_handoff_margin_is_negative_outside_the_overlap():
+    outside = dict(GOOD, reach_p=0.80, reach_n=0.84)
+    margins = measure.handoff_margins(measure.handoff_levels(handoff_table(outside)))
+    assert margins["tl_f"] == pytest.approx(-0.0095, abs=1e-3)
+    assert margins["th_r"] == pytest.approx(-0.0105, abs=1e-3)
+
+
+def test_handoff_thresholds_may_cross():
+    crossed = dict(GOOD, tl_f=0.84, tl_r=0.85, th_f=0.80, th_r=0.81)
+    levels = measure.handoff_levels(handoff_table(crossed))
+    assert levels["tl_r"] == pytest.approx(0.85, abs=1e-3)
+    assert levels["th_r"] == pytest.approx(0.81, abs=1e-3)
+    assert min(measure.handoff_margins(levels).values()) == pytest.approx(0.10, abs=1e-3)
+
+
+@pytest.mark.parametrize("tight_first", [True, False])
+def test_handoff_takes_the_worst_of_0_and_2_ma(tmp_path, capsys, tight_first):
+    tight = dict(GOOD, reach_n=0.8705)
+    loads = {"0ma": tight if tight_first else GOOD, "2ma": GOOD if tight_first else tight,
+             "1ma": dict(GOOD, reach_n=0.86)}
+    for load, levels in loads.items():
+        write_table(tmp_path / f"handoff_{load}.dat", handoff_table(levels))
+    measure.bench_handoff(str(tmp_path))
+    text = capsys.readouterr().out
+    # the 1 mA load is printed but not judged
+    assert float(text.split("margin_mv = ")[1].split()[0]) == pytest.approx(20, abs=1)
+    assert float(text.split("reach_n_1ma = ")[1].split()[0]) == pytest.approx(0.86, abs=1e-3)
+    assert float(text.split("i_mpsf_tl_f_below_0ma_ua = ")[1].split()[0]) == pytest.approx(0.0)
+    assert float(text.split("i_mpsf_tl_f_above_0ma_ua = ")[1].split()[0]) == pytest.approx(120)
+    assert float(text.split("out_error_pp_0ma_mv = ")[1].split()[0]) == pytest.approx(0)
+
+
+def test_handoff_out_error_of_a_ringing_buffer(tmp_path, capsys):
+    for load in measure.LOADS:
+        table = handoff_table(GOOD)
+        built = table["v(mode)"] < 0.9
+        ring = 0.03 * np.sin(np.arange(len(table["time"])) / 3.0)
+        table["v(out)"] = table["v(out)"] + np.where(built, ring, 0.0)
+        write_table(tmp_path / f"handoff_{load}.dat", table)
+    measure.bench_handoff(str(tmp_path))
+    text = capsys.readouterr().out
+    assert float(text.split("out_error_pp_2ma_mv = ")[1].split()[0]) == pytest.approx(60, abs=0.5)
+
+
+def test_handoff_reach_beyond_the_ramp_is_bounded():
+    wide = dict(GOOD, reach_p=0.20, reach_n=1.7)
+    levels = measure.handoff_levels(handoff_table(wide))
+    assert levels["reach_p"] == pytest.approx(0.3)
+    assert levels["reach_n"] == pytest.approx(1.5)
+
+
+def test_handoff_fails_without_headroom_at_the_start():
+    with pytest.raises(MeasureError):
+        measure.handoff_levels(handoff_table(dict(GOOD, reach_n=0.25)))
+
+
+def test_handoff_fails_without_a_built_part():
+    table = handoff_table(GOOD)
+    table["v(mode)"] = np.full_like(table["time"], 1.8)
+    with pytest.raises(MeasureError):
+        measure.handoff_levels(table)
+
+
+def test_handoff_fails_without_a_switch_edge():
+    table = handoff_table(GOOD)
+    table["v(d1)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        measure.handoff_levels(table)
+
+
+@pytest.mark.parametrize("case", ["handoff_no_vsat.dat", "handoff_garbled.dat"])
+def test_handoff_fails_on_bad_input(tmp_path, case):
+    source = os.path.join(os.path.dirname(__file__), "cases", case)
+    for load in measure.LOADS:
+        shutil.copy(source, tmp_path / f"handoff_{load}.dat")
+    with pytest.raises(MeasureError):
         measure.bench_handoff(str(tmp_path))
-        text = capsys.readouterr().out
-        assert float(text.split("th_r_0ma = ")[1].split()[0]) == pytest.approx(0.8505, abs=1e-3)
-        # the 1 mA load is printed but not judged
-        assert float(text.split("margin_mv = ")[1].split()[0]) == pytest.approx(20, abs=0.6)
+
+
+def test_handoff_fails_on_a_missing_load(tmp_path):
+    for load in ("0ma", "1ma"):
+        write_table(tmp_path / f"handoff_{load}.dat", handoff_table(GOOD))
+    with pytest.raises(MeasureError):
+        measure.bench_handoff(str(tmp_path))
 
 
 def test_kicks_both_signs(tmp_path, capsys):
@@ -283,16 +374,6 @@ def test_phase_margin_folds_whole_turns():
     reference = 180 + math.degrees(-3 * math.atan(fc / 1e5) - 2 * math.pi * fc * 20e-9)
     assert pm == pytest.approx(reference, abs=0.5)
     assert -180 < pm < 0
-
-
-def test_handoff_reach_beyond_the_ramp_is_bounded(tmp_path, capsys):
-    levels = {"reach_p": 0.40, "tl_f": 0.7905, "tl_r": 0.8105, "th_f": 0.8305, "th_r": 0.8505, "reach_n": 1.6}
-    for load in measure.LOADS:
-        sweep_tables(tmp_path, load, levels)
-    measure.bench_handoff(str(tmp_path))
-    text = capsys.readouterr().out
-    assert float(text.split("reach_p_0ma = ")[1].split()[0]) == pytest.approx(0.45)
-    assert float(text.split("reach_n_2ma = ")[1].split()[0]) == pytest.approx(1.5)
 
 
 def test_crossing_after_moves_past_each_edge():

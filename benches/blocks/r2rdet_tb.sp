@@ -1,69 +1,86 @@
 * ---------------------------------------------------------------------------
-* r2rdet_tb.sp  Hand-off detectors: trip points, current, power-down
+* r2rdet_tb.sp  Hand-off detectors: thresholds, replica levels, current
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
-* Corner (edit these lines for another corner)
+* Supplies, bias and enables
 * ---------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-.csparam vddc={vdd}
+* The detectors take their feeds from the bias cell as in the core. Each
+* cell has its own AVDD source, so that the detector's own current can be
+* read, and the 10 uA comes from a supply of its own. VMDP and VMDN read
+* the feeds.
+VAVDD  AVDD     0        {vdd}
+VBIAS  avddb    0        {vdd}
+VIB    vib      0        {vdd}
+IIB    vib      IBIAS    10u
+.nodeset v(IBIAS)=0.7
 
-.include ../../cells/olibuf_r2rdet.spice
+VENB   enb      0        {vdd}
+VENBN  enb_n    0        0
+VENA   ena      0        {vdd}
+VENAN  ena_n    0        0
+
+XB     avddb 0 IBIAS enb enb_n ena ena_n iotap iotan iosp iosn fdp fdn
++      olibuf_bias
+VMDP   idetp    fdp      0
+VMDN   fdn      idetn    0
 
 * ---------------------------------------------------------------------------
-* Harness
+* Detectors under test
 * ---------------------------------------------------------------------------
-* IN ramps from 0.3 V to AVDD-0.3 V and back at 1.2 mV/us, slow enough that
-* the detectors' delay moves a trip point by well under 1 mV. The bias
-* currents come from their own supply. Each output drives 30 fF, about the
-* switch gates in the output stage and their wire.
-.param tramp=1m thold=50u
+* IN rests at 0.3 V, rises to AVDD-0.3 V in 100 us and falls back, 10 mV/us,
+* so that a detector delay of 50 ns moves a threshold by 0.5 mV. Each output
+* drives 30 fF, the switch gates in the output stage and their wire.
+.param vhigh = {vdd - 0.3}
+.csparam vddc = {vdd}
+VIN    in_src   0        PWL(0 0.3 10u 0.3 110u {vhigh} 120u {vhigh} 220u 0.3)
+RIN    in_src   IN       1k
+CIN    IN       0        20f
 
-Vdd    AVDD 0 {vdd}
-Vbench vb   0 {vdd}
-Idp    idetp 0  5u
-Idn    vb   idetn 5u
-Venb   enb  0 {vdd}
-Venbn  enb_n 0 0
-Vin    in_src 0 PWL(0 0.3 {thold} 0.3 {thold+tramp} {vdd-0.3}
-+                   {2*thold+tramp} {vdd-0.3} {2*thold+2*tramp} 0.3)
-Rin    in_src IN 1k
-X1     AVDD 0 IN sw1 sw1_n sw2 sw2_n idetp idetn enb enb_n olibuf_r2rdet
-C1     sw1   0 30f
-C1n    sw1_n 0 30f
-C2     sw2   0 30f
-C2n    sw2_n 0 30f
+XD     AVDD 0 IN sw1 sw1_n sw2 sw2_n idetp idetn enb enb_n olibuf_r2rdet
+C1     sw1      0        30f
+C1N    sw1_n    0        30f
+C2     sw2      0        30f
+C2N    sw2_n    0        30f
 
-* power-down copy, IN at mid-range, bias pins released
-Vddd   avddd 0 {vdd}
-Vpdl   pdl  0 0
-Vpdh   pdh  0 {vdd}
-Vinpd  inpd 0 {vdd/2}
-XPD    avddd 0 inpd s1pd s1npd s2pd s2npd idpd idnpd pdl pdh olibuf_r2rdet
+* ---------------------------------------------------------------------------
+* Power-down copy
+* ---------------------------------------------------------------------------
+* Enables low, IN at mid-range, feeds released as in the core.
+VAVDDP avddp    0        {vdd}
+VPDL   pdl      0        0
+VPDH   pdh      0        {vdd}
+VINP   inp      0        {vdd / 2}
+XP     avddp 0 inp s1p s1np s2p s2np idp idn pdl pdh olibuf_r2rdet
 
 .control
 set num_threads=1
-tran 0.2u 2.1m 0 1u
+save IN sw1 sw2 sw1_n sw2_n s1p s2p s1np s2np xd.ql xd.qh xd.qls xd.hn idetp idetn
++ xd.el xd.eh i(VAVDD) i(VAVDDP) i(VMDP) i(VMDN)
+tran 20n 220u
 
 * ---------------------------------------------------------------------------
-* Trip points
+* Thresholds
 * ---------------------------------------------------------------------------
-* sw2 falls at TL_r (IN rising) and rises at TL_f (IN falling); sw1 rises at
-* TH_r and falls at TH_f.
-let sw1d = v(sw1) - vddc / 2
-let sw2d = v(sw2) - vddc / 2
+* sw2 falls at TL_r (IN rising) and rises at TL_f (IN falling). sw1 rises at
+* TH_r and falls at TH_f. Each figure is printed only when its edge was
+* found, so that a missing edge leaves the figure out.
+let half = vddc / 2
+let sw1d = v(sw1) - half
+let sw2d = v(sw2) - half
 let tl_r = -1
 let tl_f = -1
 let th_r = -1
 let th_f = -1
-meas tran tl_r find v(IN) when sw2d=0 fall=1
-meas tran th_r find v(IN) when sw1d=0 rise=1
-meas tran th_f find v(IN) when sw1d=0 fall=1
-meas tran tl_f find v(IN) when sw2d=0 rise=1
+meas tran tl_r find v(IN) when sw2d=0 fall=1 from=10u
+meas tran th_r find v(IN) when sw1d=0 rise=1 from=10u
+meas tran th_f find v(IN) when sw1d=0 fall=1 from=110u
+meas tran tl_f find v(IN) when sw2d=0 rise=1 from=110u
 if tl_r > 0
   echo "tl_r = $&tl_r"
+end
+if tl_f > 0
+  echo "tl_f = $&tl_f"
 end
 if th_r > 0
   echo "th_r = $&th_r"
@@ -71,17 +88,13 @@ end
 if th_f > 0
   echo "th_f = $&th_f"
 end
-if tl_f > 0
-  echo "tl_f = $&tl_f"
-end
 
-* The high detector's own trip points, before the gate that keeps sw1 low
-* while sw2 is high. They differ from th_r and th_f only where TH < TL.
-let hid = v(x1.eh) - vddc / 2
+* the high detector before the interlock, where TH lies below TL
+let ehd = v(xd.eh) - half
 let th_r_raw = -1
 let th_f_raw = -1
-meas tran th_r_raw find v(IN) when hid=0 rise=1
-meas tran th_f_raw find v(IN) when hid=0 fall=1
+meas tran th_r_raw find v(IN) when ehd=0 fall=1 from=10u
+meas tran th_f_raw find v(IN) when ehd=0 rise=1 from=110u
 if th_r_raw > 0
   echo "th_r_raw = $&th_r_raw"
 end
@@ -90,21 +103,51 @@ if th_f_raw > 0
 end
 
 * ---------------------------------------------------------------------------
-* Supply current and power-down
+* Replica levels and feeds
 * ---------------------------------------------------------------------------
-* Averages over 40 us with IN held low, then high, and the power-down copy.
-let iavdd = -i(Vdd) * 1e6
-let iavddd = -i(Vddd) * 1e6
-meas tran iavdd_low_ua avg iavdd from=5u to=45u
-meas tran iavdd_high_ua avg iavdd from=1.055m to=1.095m
-meas tran ipd_ua avg iavddd from=5u to=45u
-meas tran pd_sw1 max v(s1pd) from=5u to=45u
-meas tran pd_sw2 max v(s2pd) from=5u to=45u
+* QL and QH are the replica reaches of MPSF and MNSF. vsg_rep and vgs_rep
+* are the replicas' own Vsg and Vgs, head_p and head_n the drops that stand
+* for the gate drivers' saturation voltages.
+let vsg = v(xd.qls)
+let vgs = v(xd.hn) - v(xd.qh)
+let hdp = v(xd.ql) - v(xd.qls)
+let hdn = vddc - v(xd.hn)
+meas tran ql avg v(xd.ql) from=2u to=9u
+meas tran qh avg v(xd.qh) from=2u to=9u
+meas tran vsg_rep avg vsg from=2u to=9u
+meas tran vgs_rep avg vgs from=2u to=9u
+meas tran head_p avg hdp from=2u to=9u
+meas tran head_n avg hdn from=2u to=9u
+echo "ql = $&ql"
+echo "qh = $&qh"
+echo "vsg_rep = $&vsg_rep"
+echo "vgs_rep = $&vgs_rep"
+echo "head_p = $&head_p"
+echo "head_n = $&head_n"
+
+* ---------------------------------------------------------------------------
+* Current and power-down
+* ---------------------------------------------------------------------------
+* The detector's AVDD pin, IN low and IN high, and the power-down copy. The
+* feeds (1.25 uA each) flow from the bias cell's supply and are not in these.
+let idet = -i(VAVDD) * 1e6
+let ipd = -i(VAVDDP) * 1e6
+meas tran iavdd_low_ua avg idet from=2u to=9u
+meas tran iavdd_high_ua avg idet from=111u to=119u
+meas tran ipd_ua avg ipd from=2u to=9u
+let fdp = i(VMDP) * 1e6
+let fdn = i(VMDN) * 1e6
+meas tran idetp_ua avg fdp from=2u to=9u
+meas tran idetn_ua avg fdn from=2u to=9u
+meas tran pd_sw1_v max v(s1p) from=2u to=9u
+meas tran pd_sw2_v max v(s2p) from=2u to=9u
 echo "iavdd_low_ua = $&iavdd_low_ua"
 echo "iavdd_high_ua = $&iavdd_high_ua"
 echo "ipd_ua = $&ipd_ua"
-echo "pd_sw1_v = $&pd_sw1"
-echo "pd_sw2_v = $&pd_sw2"
+echo "idetp_ua = $&idetp_ua"
+echo "idetn_ua = $&idetn_ua"
+echo "pd_sw1_v = $&pd_sw1_v"
+echo "pd_sw2_v = $&pd_sw2_v"
 .endc
 
 .end

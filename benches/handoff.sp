@@ -26,31 +26,32 @@ RPRE   off_src  PRE      1k
 * Input ramps
 * ---------------------------------------------------------------------------
 * One run a load. First both followers are held on while IN rises from
-* 0.3 V to AVDD-0.3 V and falls back at 0.1 V/us, which gives each reach.
-* Then the detectors take over and IN makes the same trip, at 10 mV/us
-* from 0.45 V to 1.15 V, where every corner puts its thresholds. The
-* detectors run on a fraction of a microampere and lag a ramp by a few
-* hundred nanoseconds: at 0.1 V/us each threshold would move by about 25 mV
-* in the direction of travel, at 10 mV/us it moves by about 5 mV, and that
-* shift is left in the figures.
+* 0.3 V to AVDD-0.3 V and falls back at 0.2 V/us, which gives each reach.
+* Then the detectors take over and IN makes the same trip, at 20 mV/us from
+* 0.5 V to 1.05 V, where every corner puts its thresholds, and at 0.1 V/us
+* outside. The detectors run on a fraction of a microampere and lag a ramp
+* by a few hundred nanoseconds: at 0.1 V/us each threshold would move by
+* about 25 mV in the direction of travel, at 20 mV/us it moves by about
+* 8 mV, and that shift is left in the figures. A slower ramp runs past the
+* bench's 5 minutes at the corners where the buffer rings at no load.
 
 .param vhigh = {vdd - 0.3}
-.param fast = 0.1e6 slow = 0.01e6
-.param th1 = {0.5u + (vhigh - 0.3) / fast}
-.param th2 = {th1 + (vhigh - 0.3) / fast}
+.param ramp_held = 0.2e6 ramp_fast = 0.1e6 ramp_slow = 0.02e6
+.param th1 = {0.5u + (vhigh - 0.3) / ramp_held}
+.param th2 = {th1 + (vhigh - 0.3) / ramp_held}
 .param tb0 = {th2 + 3u}
-.param tb1 = {tb0 + 0.15 / fast}
-.param tb2 = {tb1 + 0.7 / slow}
-.param tb3 = {tb2 + (vhigh - 1.15) / fast}
-.param tb4 = {tb3 + (vhigh - 1.15) / fast}
-.param tb5 = {tb4 + 0.7 / slow}
-.param tb6 = {tb5 + 0.15 / fast}
+.param tb1 = {tb0 + 0.2 / ramp_fast}
+.param tb2 = {tb1 + 0.55 / ramp_slow}
+.param tb3 = {tb2 + (vhigh - 1.05) / ramp_fast}
+.param tb4 = {tb3 + (vhigh - 1.05) / ramp_fast}
+.param tb5 = {tb4 + 0.55 / ramp_slow}
+.param tb6 = {tb5 + 0.2 / ramp_fast}
 .param tend = {tb6 + 0.5u}
 .csparam tstop = {tend}
 
 VIN    in_src   0        PWL(0 0.3 0.5u 0.3 {th1} {vhigh} {th2} 0.3
-+                            {tb0} 0.3 {tb1} 0.45 {tb2} 1.15 {tb3} {vhigh}
-+                            {tb4} 1.15 {tb5} 0.45 {tb6} 0.3)
++                            {tb0} 0.3 {tb1} 0.5 {tb2} 1.05 {tb3} {vhigh}
++                            {tb4} 1.05 {tb5} 0.5 {tb6} 0.3)
 RIN    in_src   IN       1k
 
 * ---------------------------------------------------------------------------

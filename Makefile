@@ -11,7 +11,7 @@ SIM     := signoff sim $(CONFIG)
 PYTHON  ?= python3
 
 BENCHES := function wakeup ac loadstep offset iq ipd handoff stability
-BLOCKS  := loops op budget bias_tb ctl_tb precharge_tb seq_cosim_tb ota_tb r2rdet_tb
+BLOCKS  := loops op budget bias_tb ctl_tb precharge_tb seq_cosim_tb ota_tb r2rdet
 CROSSED := sf_cold fs_cold ff_hot_low ss_cold_fast_passives
 
 # the crossed corners live in their own configuration

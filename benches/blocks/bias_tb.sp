@@ -20,21 +20,21 @@ Venan  ena_n 0 0
 * ---------------------------------------------------------------------------
 X1 AVDD 0 IBIAS enb enb_n ena ena_n iotap iotan iosp iosn idetp idetn olibuf_bias
 
-* Sink pins: PMOS diodes from AVDD, the OTA's reference diode and its half.
+* Sink pins: PMOS diodes from AVDD, the OTA's reference diode and a quarter.
 Vmtp  AVDD  rtp   0
 XRTP  iotap iotap rtp rtp sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 Vmsp  AVDD  rsp   0
 XRSP  iosp  iosp  rsp rsp sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 Vmdp  AVDD  rdp   0
-XRDP  idetp idetp rdp rdp sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=5.8  as=5.8  pd=41.16 ps=41.16
+XRDP  idetp idetp rdp rdp sky130_fd_pr__pfet_01v8 w=5  l=2      ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* Source pins: NMOS diodes to AVSS, the OTA's reference diode and its half.
+* Source pins: NMOS diodes to AVSS, the OTA's reference diode and a quarter.
 Vmtn  rtn   0     0
 XRTN  iotan iotan rtn rtn sky130_fd_pr__nfet_01v8 w=4  l=2      ad=1.16 as=1.16 pd=8.58  ps=8.58  m=2
 Vmsn  rsn   0     0
 XRSN  iosn  iosn  rsn rsn sky130_fd_pr__nfet_01v8 w=4  l=2      ad=1.16 as=1.16 pd=8.58  ps=8.58  m=2
 Vmdn  rdn   0     0
-XRDN  idetn idetn rdn rdn sky130_fd_pr__nfet_01v8 w=4  l=2      ad=1.16 as=1.16 pd=8.58  ps=8.58
+XRDN  idetn idetn rdn rdn sky130_fd_pr__nfet_01v8 w=1  l=2      ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * ---------------------------------------------------------------------------
 * Cell with swept pin voltages
@@ -136,7 +136,7 @@ foreach tag 162 198
   dc Vsink 0.5 1.3 0.05
   let s1 = i(Vstp)/10u
   let s2 = i(Vssp)/10u
-  let s3 = i(Vsdp)/5u
+  let s3 = i(Vsdp)/1.25u
   let lo1 = vecmin(s1)
   let hi1 = vecmax(s1)
   let lo2 = vecmin(s2)
@@ -153,7 +153,7 @@ foreach tag 162 198
   dc Vsrc 0.5 0.9 0.05
   let s4 = i(Vstn)/10u
   let s5 = i(Vssn)/10u
-  let s6 = i(Vsdn)/5u
+  let s6 = i(Vsdn)/1.25u
   let lo4 = vecmin(s4)
   let hi4 = vecmax(s4)
   let lo5 = vecmin(s5)

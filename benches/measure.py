@@ -235,8 +235,8 @@ def bench_loadstep(folder):
     emit("peak_dev_mv", peak_deviation(t, out, [1e-6, 3e-6], 100e-9) * 1e3)
 
 
-OFFSET_DWELL = 0.3e-6
-OFFSET_LEVELS = 49
+OFFSET_DWELL = 0.45e-6
+OFFSET_LEVELS = 33
 
 
 def staircase_errors(t, vin, out, dwell, levels, window=60e-9):

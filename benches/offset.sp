@@ -25,14 +25,14 @@ RPRE   off_src  PRE      1k
 * ---------------------------------------------------------------------------
 * Input staircase
 * ---------------------------------------------------------------------------
-* 24 equal steps from 0.3 V up to AVDD-0.3 V and 24 back down, 0.3 us on
-* each of the 49 levels. A transient is used because DC sweeps under the
+* 16 equal steps from 0.3 V up to AVDD-0.3 V and 16 back down, 0.45 us on
+* each of the 33 levels. A transient is used because DC sweeps under the
 * kit's HSPICE compatibility mode solve every point afresh, which loses the
 * detectors' hysteresis and takes minutes. benches/measure.py reads the
 * error at the end of each level.
 
-.param stair = {(vdd - 0.6) / 24}
-BIN    in_src   0        V = 0.3 + stair * (floor(time / 0.3u) <= 24 ? floor(time / 0.3u) : 48 - floor(time / 0.3u))
+.param stair = {(vdd - 0.6) / 16}
+BIN    in_src   0        V = 0.3 + stair * (floor(time / 0.45u) <= 16 ? floor(time / 0.45u) : 32 - floor(time / 0.45u))
 RIN    in_src   IN       1k
 ILOAD  OUT      0        2m
 CLOAD  OUT      0        50p
@@ -44,7 +44,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save IN OUT
-tran 2n 14.7u
+tran 2n 14.85u
 wrdata offset.dat v(IN) v(OUT)
 .endc
 

@@ -187,8 +187,8 @@ def staircase(errors):
 @pytest.mark.parametrize("worst_first", [True, False])
 def test_offset_takes_the_worse_direction(tmp_path, capsys, worst_first):
     errors = np.full(measure.OFFSET_LEVELS, 0.001)
-    errors[3 if worst_first else 40] = -0.006
-    errors[40 if worst_first else 3] = 0.004
+    errors[3 if worst_first else 28] = -0.006
+    errors[28 if worst_first else 3] = 0.004
     t, vin, out = staircase(errors)
     write_table(tmp_path / "offset.dat", {"time": t, "v(in)": vin, "v(out)": out})
     measure.bench_offset(str(tmp_path))

@@ -63,8 +63,8 @@ XCDP   X GP sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * and its share of a kick. The sources lose about 20% to channel-length
 * modulation at Vsd 0.3 V against the diode, so 13 and 16 units give 100 and
 * 130 uA.
-XMFN0  FN iosp AVDD AVDD sky130_fd_pr__pfet_01v8 W=35 L=0.25 nf=7
-+      ad=10.15 as=10.15 pd=74.06 ps=74.06
+XMFN0  FN iosp AVDD AVDD sky130_fd_pr__pfet_01v8 W=65 L=0.25 nf=13
++      ad=18.85 as=18.85 pd=137.54 ps=137.54
 * Ib, cut by SW1 together with MNSF
 XMFNS  FQ iosp AVDD AVDD sky130_fd_pr__pfet_01v8 W=75 L=0.25 nf=15
 +      ad=21.75 as=21.75 pd=158.7 ps=158.7
@@ -77,8 +77,8 @@ XMP1   G VB1 FN AVDD sky130_fd_pr__pfet_01v8 W=35 L=0.15 nf=10
 * fold of MPSF
 * Standing MN1 current of 127 uA, MP1's current plus the G load at 1 mA, so
 * that a lone follower carries about Ib at 1 mA.
-XMFP0  FP iosn AVSS AVSS sky130_fd_pr__nfet_01v8 W=14 L=0.5 nf=7
-+      ad=4.06 as=4.06 pd=32.06 ps=32.06
+XMFP0  FP iosn AVSS AVSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=12
++      ad=6.96 as=6.96 pd=54.96 ps=54.96
 * Ib, steered from FP to OUT by SW2 (the sink that replaces MPSF)
 XMFPS  FS iosn AVSS AVSS sky130_fd_pr__nfet_01v8 W=28 L=0.5 nf=14
 +      ad=8.12 as=8.12 pd=64.12 ps=64.12

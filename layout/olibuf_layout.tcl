@@ -1,0 +1,746 @@
+# ---------------------------------------------------------------------------
+# olibuf_layout.tcl  Layout of the drawn olibuf leaf blocks
+# ---------------------------------------------------------------------------
+# Run by make layout under Magic with the kit's magicrc. Writes
+# build/layout/CELL.gds for each cell named in OLIBUF_CELLS (default all).
+
+# ---------------------------------------------------------------------------
+# Device sizes
+# ---------------------------------------------------------------------------
+# MOS:       type  L  finger width  fingers (W = finger width x fingers)
+# res_high_po:  w  l (split into equal straight pieces in series)
+# MIM:          w  l (one plate)
+
+array set size {
+    XMPCS   {pfet    0.18   7     64}
+
+    XMBP    {pfet    0.25   5     1}
+    XMBN    {nfet    0.5    2     1}
+    XR1     {res     0.35   30}
+    XMP1R   {pfet    0.15   3.5   1}
+    XMB1    {nfet    0.5    2     1}
+    XMB2    {pfet    0.25   5     1}
+    XMN1R   {nfet    0.15   2     1}
+    XR2     {res     0.35   30}
+    XMNSF   {nfetlvt 0.35   25    48}
+    XMND    {nfetlvt 0.35   25    8}
+    XMPSF   {pfet    0.15   25    48}
+    XMPD    {pfet    0.15   25    8}
+    XCDN    {mim     50     50}
+    XCDP    {mim     50     50}
+    XMFN0   {pfet    0.25   5     7}
+    XMFNS   {pfet    0.25   5     15}
+    XMSW1F  {pfet    0.15   10    1}
+    XMP1    {pfet    0.15   3.5   10}
+    XMFP0   {nfet    0.5    2     7}
+    XMFPS   {nfet    0.5    2     14}
+    XMSW2F  {nfet    0.15   10    1}
+    XMSW2O  {nfet    0.15   10    1}
+    XMN1    {nfet    0.15   2     17}
+    XMSNK   {nfet    0.5    2     25}
+    XMPG    {pfet    0.18   4.67  1}
+    XRZ     {res     1      1.2}
+    XCZ     {mim     100    100}
+    XT1P    {pfet    0.25   4     1}
+    XT1R    {res     0.35   148}
+    XT1C    {mim     22     22}
+    XT2N    {nfet    0.25   4     1}
+    XT2R    {res     0.35   250}
+    XT2C    {mim     22     22}
+    XT3P    {pfet    0.25   4     1}
+    XT3R    {res     0.35   250}
+    XT3C    {mim     22     22}
+    XSW1N   {nfetlvt 0.42   4     1}
+    XSW1P   {pfet    0.15   4     1}
+    XSW2N   {nfetlvt 0.42   4     1}
+    XSW2P   {pfet    0.15   4     1}
+    XPDBP   {pfet    0.25   1     1}
+    XPDBN   {nfet    0.5    1     1}
+    XPDV1   {pfet    0.25   1     1}
+    XPDV2   {nfet    0.5    1     1}
+    XPDG    {pfet    0.25   2     1}
+    XPDNN   {nfetlvt 0.42   2     1}
+    XPDNP   {pfet    0.25   2     1}
+    XPDPN   {nfetlvt 0.42   2     1}
+    XPDPP   {pfet    0.25   2     1}
+}
+
+# ---------------------------------------------------------------------------
+# Drawing rules
+# ---------------------------------------------------------------------------
+# Finger geometry follows the kit's own MOS generator: 0.29 um source and
+# drain strips with a 0.17 um contact stripe, gate contacts 0.32 um clear of
+# the diffusion.
+
+set SD      0.29
+set BREAK   0.30
+set GAPX    1.20
+set BAR     0.35
+set TRACKW  0.40
+set TRACKS  0.40
+set RESGAP  1.30
+set RESSEG  25.0
+
+drc off
+snap internal
+
+proc u {x} { return [expr {round($x / 0.005)}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc via2 {x y} { rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
+proc via3 {x y} { rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
+
+# ---------------------------------------------------------------------------
+# Pins and channels
+# ---------------------------------------------------------------------------
+# A pin is a first-metal riser from a terminal into the channel above or
+# below its row, ending on the horizontal second-metal track of its net.
+# Channels list their tracks by hand, bottom first.
+
+proc channel {name nets} {
+    set ::chan($name) $nets
+}
+
+proc track_width {name net} {
+    if {[info exists ::wide($net)]} { return $::wide($net) }
+    return $::TRACKW
+}
+
+proc side {net} {
+    if {[lsearch -exact $::chan($::above) $net] >= 0} { return up }
+    if {[lsearch -exact $::chan($::below) $net] >= 0} { return down }
+    error "net $net is in neither $::below nor $::above"
+}
+
+proc pin {net x y dir {width 0.23}} {
+    if {$dir eq "up"} { set c $::above } else { set c $::below }
+    lappend ::pins [list $c $net $x $y $dir $width]
+}
+
+proc place_channel {name} {
+    set y [expr {$::ycur + $::TRACKS}]
+    foreach net $::chan($name) {
+        set w [track_width $name $net]
+        set ::track($name,$net) [expr {$y + $w / 2.0}]
+        set ::span($name,$net) {}
+        set y [expr {$y + $w + $::TRACKS}]
+    }
+    set ::ycur $y
+}
+
+proc finish_pins {} {
+    foreach p $::pins {
+        lassign $p c net x y dir w
+        if {![info exists ::track($c,$net)]} { error "no track for $net in $c" }
+        set yt $::track($c,$net)
+        set h [expr {$w / 2.0}]
+        if {$dir eq "up"} { rect metal1 [expr {$x - $h}] $y [expr {$x + $h}] [expr {$yt + 0.2}] } \
+        else              { rect metal1 [expr {$x - $h}] [expr {$yt - 0.2}] [expr {$x + $h}] $y }
+        via1 $x $yt
+        foreach other $::span($c,$net) {
+            if {$other != $x && abs($other - $x) < 0.5} {
+                rect metal1 [expr {min($x, $other) - 0.13}] [expr {$yt - 0.2}] [expr {max($x, $other) + 0.13}] [expr {$yt + 0.2}]
+                rect via1 [expr {min($x, $other) - 0.13}] [expr {$yt - 0.13}] [expr {max($x, $other) + 0.13}] [expr {$yt + 0.13}]
+            }
+        }
+        lappend ::span($c,$net) $x
+        lappend ::risers($c) [list $net $x [expr {min($y, $yt)}] [expr {max($y, $yt)}] $w]
+    }
+    foreach key [array names ::risers] {
+        set list $::risers($key)
+        set n [llength $list]
+        for {set i 0} {$i < $n} {incr i} {
+            lassign [lindex $list $i] na xa ya1 ya2 wa
+            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                lassign [lindex $list $j] nb xb yb1 yb2 wb
+                if {$na eq $nb} continue
+                if {abs($xa - $xb) < ($wa + $wb) / 2.0 + 0.14 && $ya1 < $yb2 + 0.14 && $yb1 < $ya2 + 0.14} {
+                    puts stderr "riser clash in $key: $na at $xa and $nb at $xb"
+                }
+            }
+        }
+    }
+}
+
+proc strap {net x {extra {}} {width 0.6}} {
+    set ys $extra
+    foreach key [array names ::track *,$net] {
+        set c [lindex [split $key ,] 0]
+        lappend ys $::track($key)
+        lappend ::span($c,$net) $x
+        via2 $x $::track($key)
+    }
+    set ys [lsort -real $ys]
+    set h [expr {$width / 2.0}]
+    rect metal3 [expr {$x - $h}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + $h}] [expr {[lindex $ys end] + 0.3}]
+    set ::strapx($net) $x
+}
+
+proc finish_tracks {} {
+    foreach key [array names ::span] {
+        if {[llength $::span($key)] == 0} continue
+        lassign [split $key ,] c net
+        set xs [lsort -real $::span($key)]
+        set h [expr {[track_width $c $net] / 2.0}]
+        set y $::track($key)
+        rect metal2 [expr {[lindex $xs 0] - 0.3}] [expr {$y - $h}] [expr {[lindex $xs end] + 0.3}] [expr {$y + $h}]
+        if {[info exists ::env(OLIBUF_NETLABELS)]} {
+            box values [u [lindex $xs 0]] [u $y] [u [lindex $xs 0]] [u $y]
+            label ${net}_$c FreeSans 0.2um 0 0 0 c metal2
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Finger array
+# ---------------------------------------------------------------------------
+# seq names the device of each finger, nets maps a device to {d g s}. The
+# fingers alternate source and drain, and a strip is shared where the nets
+# of the neighbouring fingers agree; elsewhere the diffusion is broken. With
+# dummy set, one shorted finger closes each end, tied to the end strip.
+# gates "bar": one poly bar and a contact at the left end; "each": a contact
+# on every gate (L of 0.5 um or more).
+
+# Common-centroid finger order: pairs of each device spread evenly over
+# the left half and mirrored into the right half. Odd pairs and single
+# fingers go to the centre.
+
+proc centroid {devs} {
+    set middle {}
+    set singles {}
+    set total 0
+    foreach dev $devs {
+        set n [lindex $::size($dev) 3]
+        set pairs [expr {$n / 2}]
+        set half($dev) [expr {$pairs / 2}]
+        set placed($dev) 0
+        incr total $half($dev)
+        if {$pairs % 2} { lappend middle $dev }
+        if {$n % 2} { lappend singles $dev }
+    }
+    set left {}
+    for {set k 1} {$k <= $total} {incr k} {
+        set best ""
+        set lag -1e9
+        foreach dev $devs {
+            if {$placed($dev) >= $half($dev)} continue
+            set l [expr {double($k) * $half($dev) / $total - $placed($dev)}]
+            if {$l > $lag} { set lag $l; set best $dev }
+        }
+        incr placed($best)
+        lappend left $best $best
+    }
+    set m [expr {[llength $middle] / 2}]
+    set centre {}
+    foreach dev [lrange $middle 0 [expr {$m - 1}]] { lappend centre $dev $dev }
+    set centre [concat $centre $singles]
+    foreach dev [lrange $middle $m end] { lappend centre $dev $dev }
+    return [concat $left $centre [lreverse $left]]
+}
+
+# Fingers of one device, with another device's single fingers in the middle
+proc around {dev inner} {
+    set n [lindex $::size($dev) 3]
+    set a [expr {$n / 2}]
+    return [concat [lrepeat $a $dev] [lrepeat [lindex $::size($inner) 3] $inner] [lrepeat [expr {$n - $a}] $dev]]
+}
+
+proc fingers {x0 y0 type L W seq nets {gates bar} {dummy 0}} {
+    global SD BREAK BAR
+    switch $type {
+        nfet    { set gt nfet;    set dt ndiff; set ct ndc }
+        nfetlvt { set gt nfetlvt; set dt ndiff; set ct ndc }
+        pfet    { set gt pfet;    set dt pdiff; set ct pdc }
+    }
+
+    # strips and gates
+    set items {}
+    set prev ""
+    foreach dev $seq {
+        lassign [dict get $nets $dev] d g s
+        if {$prev eq $d} { set l $d; set r $s } else { set l $s; set r $d }
+        if {$prev ne $l} {
+            if {$prev ne ""} { lappend items brk }
+            lappend items [list sd $l]
+        }
+        lappend items [list gate $g] [list sd $r]
+        set prev $r
+    }
+    if {$dummy} {
+        set first [lindex $items 0 1]
+        set last  [lindex $items end 1]
+        set items [concat [list [list tie $first] [list dummy $first]] $items \
+                          [list [list dummy $last] [list tie $last]]]
+    }
+
+    set yt [expr {$y0 + $W}]
+    set gnet [lindex $items [lsearch -index 0 $items gate] 1]
+    set gdir [side $gnet]
+    if {$gdir eq "up"} { set ye $yt; set sg 1; set yd $y0; set sd -1 } \
+    else               { set ye $y0; set sg -1; set yd $yt; set sd 1 }
+
+    set x $x0
+    set island $x0
+    set gx {}
+    set strips {}
+    foreach item $items {
+        switch [lindex $item 0] {
+            brk {
+                rect $dt $island $y0 $x $yt
+                set x [expr {$x + $BREAK}]
+                set island $x
+            }
+            sd - tie {
+                set net [lindex $item 1]
+                rect $ct [expr {$x + 0.06}] [expr {$y0 + 0.06}] [expr {$x + 0.23}] [expr {$yt - 0.06}]
+                rect li  [expr {$x + 0.06}] [expr {$y0 - 0.02}] [expr {$x + 0.23}] [expr {$yt + 0.02}]
+                if {[lindex $item 0] eq "sd"} {
+                    rect viali  [expr {$x + 0.06}] [expr {$y0 + 0.06}] [expr {$x + 0.23}] [expr {$yt - 0.06}]
+                    rect metal1 [expr {$x + 0.03}] $y0 [expr {$x + 0.26}] $yt
+                    set dir [side $net]
+                    pin $net [expr {$x + 0.145}] [expr {$dir eq "up" ? $yt : $y0}] $dir
+                }
+                lappend strips $x
+                set x [expr {$x + $SD}]
+            }
+            gate - dummy {
+                rect $gt $x $y0 [expr {$x + $L}] $yt
+                rect poly $x [expr {$y0 - 0.13}] [expr {$x + $L}] $y0
+                rect poly $x $yt [expr {$x + $L}] [expr {$yt + 0.13}]
+                if {[lindex $item 0] eq "gate"} {
+                    lappend gx $x
+                } else {
+                    # tie on the side away from the gate contacts
+                    set xc [expr {$x < $x0 + 1.0 ? $x + $L - 0.165 : $x + 0.165}]
+                    set yc [expr {$yd + $sd * 0.32}]
+                    rect poly $x $yd [expr {$x + $L}] [expr {$yd + $sd * 0.155}]
+                    rect poly [expr {$xc - 0.165}] [expr {$yd + $sd * 0.155}] [expr {$xc + 0.165}] [expr {$yd + $sd * 0.485}]
+                    rect pc   [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
+                    lappend ::dummyties [list $xc $yc]
+                }
+                set x [expr {$x + $L}]
+            }
+        }
+    }
+    rect $dt $island $y0 $x $yt
+
+    # dummy ties: one li bar from the outer strip to the end strip
+    if {$dummy} {
+        set yc [expr {$yd + $sd * 0.32}]
+        foreach {a b} [list [lindex $strips 0] [lindex $strips 1] [lindex $strips end-1] [lindex $strips end]] {
+            rect li [expr {$a + 0.06}] $yd [expr {$a + 0.23}] $yc
+            rect li [expr {$b + 0.06}] $yd [expr {$b + 0.23}] $yc
+            rect li [expr {$a + 0.06}] [expr {$yc - 0.085}] [expr {$b + 0.23}] [expr {$yc + 0.085}]
+        }
+    }
+
+    # gate contacts
+    if {$gates eq "bar"} {
+        set xb [expr {$x0 - 0.3}]
+        set yb [expr {$ye + $sg * ($BAR + 0.185)}]
+        foreach g $gx { rect poly $g $ye [expr {$g + $L}] [expr {$ye + $sg * $BAR}] }
+        rect poly [expr {$xb - 0.165}] [expr {$ye + $sg * $BAR}] [expr {[lindex $gx end] + $L}] [expr {$ye + $sg * ($BAR + 0.37)}]
+        rect pc [expr {$xb - 0.085}] [expr {$yb - 0.085}] [expr {$xb + 0.085}] [expr {$yb + 0.085}]
+        rect li [expr {$xb - 0.165}] [expr {$yb - 0.085}] [expr {$xb + 0.165}] [expr {$yb + 0.085}]
+        rect viali [expr {$xb - 0.085}] [expr {$yb - 0.085}] [expr {$xb + 0.085}] [expr {$yb + 0.085}]
+        rect metal1 [expr {$xb - 0.145}] [expr {$yb - 0.145}] [expr {$xb + 0.145}] [expr {$yb + 0.145}]
+        pin $gnet $xb [expr {$yb + $sg * 0.145}] $gdir 0.29
+    } else {
+        foreach g $gx item [lsearch -all -inline -index 0 $items gate] {
+            set xc [expr {$g + $L / 2.0}]
+            set yc [expr {$ye + $sg * 0.32}]
+            set net [lindex $item 1]
+            rect poly $g $ye [expr {$g + $L}] [expr {$ye + $sg * 0.485}]
+            rect pc [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
+            rect li [expr {$xc - 0.165}] [expr {$yc - 0.085}] [expr {$xc + 0.165}] [expr {$yc + 0.085}]
+            rect viali [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
+            rect metal1 [expr {$xc - 0.115}] [expr {$yc - 0.145}] [expr {$xc + 0.115}] [expr {$yc + 0.145}]
+            pin $net $xc [expr {$yc + $sg * 0.145}] [side $net]
+        }
+    }
+    return $x
+}
+
+# ---------------------------------------------------------------------------
+# Rows, rings and wells
+# ---------------------------------------------------------------------------
+
+proc ring {x1 y1 x2 y2 type net} {
+    # centreline box, contacts stop 0.3 um short of the corners
+    if {$type eq "p"} { set dt psd; set ct psc } else { set dt nsd; set ct nsc }
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+        rect $dt [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        rect $ct [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
+        rect li  [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect $dt [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        rect $ct [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
+        rect li  [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+    }
+    set dir [side $net]
+    foreach x [list $x1 $x2] {
+        set y [expr {$dir eq "up" ? $y2 : $y1}]
+        rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+        pin $net $x $y $dir
+    }
+}
+
+# Row of devices between two channels. kind: n (substrate), p (n-well),
+# iso (p-well in deep n-well, n-well ring on AVDD). body: ring net.
+# Each entry: x offset, then the arguments of fingers after x0 y0, or
+# "res" and "mim" entries drawn by their own procedures.
+
+proc row {below above kind body entries {height 0}} {
+    set ::below $below
+    set ::above $above
+    set margin [expr {$kind eq "iso" ? 3.2 : 1.6}]
+    set y0 [expr {$::ycur + $margin + 1.1}]
+    set x [expr {$::xleft + $margin + 1.0}]
+    set top $y0
+    foreach entry $entries {
+        set x [expr {$x + [lindex $entry 0]}]
+        set what [lindex $entry 1]
+        if {$what eq "res"} {
+            set x [res $x [expr {$y0 + 0.5}] {*}[lrange $entry 2 end]]
+            set top [expr {max($top, $::restop + 0.5)}]
+        } else {
+            lassign $entry dx dev
+            lassign $::size($dev) type L W n
+            set x [fingers [expr {$x + 0.5}] $y0 $type $L $W {*}[lrange $entry 2 end]]
+            set top [expr {max($top, $y0 + $W)}]
+        }
+        set x [expr {$x + $::GAPX}]
+    }
+    set top [expr {max($top, $y0 + $height)}]
+    set x1 [expr {$::xleft + $margin}]
+    set x2 [expr {$x - $::GAPX + 1.0}]
+    set rb [expr {$y0 - 1.1}]
+    set rt [expr {$top + 1.1}]
+    switch $kind {
+        n   { ring $x1 $rb $x2 $rt p $body }
+        p   { ring $x1 $rb $x2 $rt n $body
+              rect nwell [expr {$x1 - 0.45}] [expr {$rb - 0.45}] [expr {$x2 + 0.45}] [expr {$rt + 0.45}] }
+        iso { ring $x1 $rb $x2 $rt p $body
+              set d 1.6
+              rect dnwell [expr {$x1 - $d}] [expr {$rb - $d}] [expr {$x2 + $d}] [expr {$rt + $d}]
+              set a [expr {$x1 - $d + 0.315}]
+              set b [expr {$rb - $d + 0.315}]
+              set c [expr {$x2 + $d - 0.315}]
+              set e [expr {$rt + $d - 0.315}]
+              foreach {p q r s} [list $a $b $c $b  $a $e $c $e  $a $b $a $e  $c $b $c $e] {
+                  rect nwell [expr {$p - 0.715}] [expr {$q - 0.715}] [expr {$r + 0.715}] [expr {$s + 0.715}]
+              }
+              ring $a $b $c $e n AVDD }
+    }
+    set ::ycur [expr {$rt + $margin}]
+    set ::xright [expr {max($::xright, $x2 + $margin)}]
+}
+
+# ---------------------------------------------------------------------------
+# Resistors and capacitors
+# ---------------------------------------------------------------------------
+# A res_high_po is drawn as equal straight pieces in series, joined on first
+# metal at alternate ends. Magic adds 0.16 um to the drawn body length.
+
+proc res {x y0 dev a b} {
+    global RESGAP RESSEG
+    lassign $::size($dev) kind w l
+    # an odd count of pieces ends at the top, an even count at the bottom
+    set n [expr {int(ceil($l / $RESSEG - 1e-9))}]
+    if {([side $b] eq "up") != ($n % 2 == 1)} { incr n }
+    set body [expr {double($l) / $n - 0.16}]
+    set head 2.16
+    set ends {}
+    for {set i 0} {$i < $n} {incr i} {
+        set xa [expr {$x + $i * ($w + $RESGAP)}]
+        set xb [expr {$xa + $w}]
+        set xc [expr {($xa + $xb) / 2.0}]
+        set y1 [expr {$y0 + $head}]
+        set y2 [expr {$y1 + $body}]
+        rect xpc $xa $y0 $xb $y1
+        rect xhrpoly $xa $y1 $xb $y2
+        rect xpc $xa $y2 $xb [expr {$y2 + $head}]
+        foreach {ya yb} [list $y0 $y1 $y2 [expr {$y2 + $head}]] {
+            rect viali [expr {$xc - 0.095}] [expr {$ya + 0.085}] [expr {$xc + 0.095}] [expr {$yb - 0.09}]
+            rect metal1 [expr {$xc - 0.125}] [expr {$ya + 0.025}] [expr {$xc + 0.125}] [expr {$yb - 0.03}]
+        }
+        lappend ends [list $xc $y0 [expr {$y2 + $head}]]
+    }
+    for {set i 0} {$i < $n - 1} {incr i} {
+        lassign [lindex $ends $i] xa ya1 ya2
+        lassign [lindex $ends [expr {$i + 1}]] xb
+        if {$i % 2 == 0} { set yj [expr {$ya2 - 0.5}] } else { set yj [expr {$ya1 + 0.5}] }
+        rect metal1 [expr {$xa - 0.125}] [expr {$yj - 0.2}] [expr {$xb + 0.125}] [expr {$yj + 0.2}]
+    }
+    lassign [lindex $ends 0] xa ya1
+    if {[side $a] ne "down"} { error "$dev: first end must go down" }
+    pin $a $xa [expr {$ya1 + 0.025}] down 0.25
+    lassign [lindex $ends end] xb yb1 yb2
+    set dir [side $b]
+    pin $b $xb [expr {$dir eq "up" ? $yb2 - 0.03 : $yb1 + 0.025}] $dir 0.25
+    if {$n % 2 == 1 && $dir ne "up" || $n % 2 == 0 && $dir ne "down"} { error "$dev: wrong end" }
+    set ::restop [expr {$y0 + 2 * $head + $body}]
+    return [expr {$x + $n * ($w + $RESGAP) - $RESGAP}]
+}
+
+# MIM: bottom plate on third metal, top plate contact and fourth metal.
+# Returns the plate box.
+proc mim {x y dev} {
+    lassign $::size($dev) kind w l
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + $w + 0.3}] [expr {$y + $l + 0.3}]
+    rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
+    rect mimcc [expr {$x + 0.5}] [expr {$y + 0.5}] [expr {$x + $w - 0.5}] [expr {$y + $l - 0.5}]
+    rect metal4 [expr {$x + 0.3}] [expr {$y + 0.3}] [expr {$x + $w - 0.3}] [expr {$y + $l - 0.3}]
+    return [list $x $y [expr {$x + $w}] [expr {$y + $l}]]
+}
+
+# Capacitor wires: fourth metal from a plate to the net's strap, with a
+# via3 on the strap. A bottom plate first leaves on a third-metal tab.
+proc cap_wire {net xcap y plate} {
+    lappend ::capys($net) $y
+    if {$plate eq "bottom"} {
+        rect metal3 [expr {$xcap - 3.3}] [expr {$y - 0.5}] [expr {$xcap - 0.3}] [expr {$y + 0.5}]
+        via3 [expr {$xcap - 2.7}] $y
+        set xcap [expr {$xcap - 2.7}]
+    }
+    lappend ::capwires [list $net $xcap $y]
+}
+
+proc finish_caps {} {
+    foreach w $::capwires {
+        lassign $w net xcap y
+        set xs $::strapx($net)
+        rect metal4 [expr {$xs - 0.4}] [expr {$y - 0.5}] [expr {$xcap + 0.3}] [expr {$y + 0.5}]
+        via3 $xs $y
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Cells
+# ---------------------------------------------------------------------------
+
+proc start_cell {name} {
+    load $name -silent
+    select top cell
+    erase *
+    array unset ::chan
+    array unset ::track
+    array unset ::span
+    array unset ::risers
+    array unset ::strapx
+    array unset ::wide
+    array unset ::capys
+    set ::capwires {}
+    set ::pins {}
+    set ::dummyties {}
+    set ::ycur 0.0
+    set ::xleft 0.0
+    set ::xright 0.0
+    set ::below ""
+    set ::above ""
+}
+
+proc label_port {name index} {
+    if {[info exists ::strapx($name)]} {
+        set x $::strapx($name)
+        set keys [lsort [array names ::track *,$name]]
+        set y $::track([lindex $keys 0])
+        box values [u [expr {$x - 0.3}]] [u [expr {$y - 0.3}]] [u [expr {$x + 0.3}]] [u [expr {$y + 0.3}]]
+        set layer metal3
+    } else {
+        set key [lindex [lsort [array names ::track *,$name]] 0]
+        set x [lindex [lsort -real $::span($key)] 0]
+        set y $::track($key)
+        box values [u [expr {$x - 0.2}]] [u [expr {$y - 0.2}]] [u [expr {$x + 0.2}]] [u [expr {$y + 0.2}]]
+        set layer metal2
+    }
+    label $name FreeSans 0.5um 0 0 0 c $layer
+    port make $index
+}
+
+proc end_cell {name ports} {
+    finish_pins
+    finish_tracks
+    set i 1
+    foreach p $ports { label_port $p $i; incr i }
+    select top cell
+    drc check
+    drc catchup
+    set count [drc list count total]
+    puts "$name: [drc list count total] Magic DRC errors"
+    if {$count > 0} {
+        foreach {why boxes} [drc listall why] {
+            set where {}
+            foreach b [lrange $boxes 0 2] {
+                lappend where [format "(%.3f %.3f %.3f %.3f)" {*}[lmap v $b {expr {$v * 0.005}}]]
+            }
+            puts "  $why: [llength $boxes] at [join $where { }]"
+        }
+    }
+    set bbox [box values]
+    file mkdir build/layout
+    gds write build/layout/$name.gds
+}
+
+# ---------------------------------------------------------------------------
+# olibuf_pass
+# ---------------------------------------------------------------------------
+
+proc olibuf_pass {} {
+    start_cell olibuf_pass
+    set ::wide(AVDD) 3.0
+    set ::wide(OUT)  3.0
+    channel c0 {AVDD}
+    channel c1 {G OUT AVDD}
+    place_channel c0
+    set n [lindex $::size(XMPCS) 3]
+    row c0 c1 p AVDD [list \
+        [list 0 XMPCS [lrepeat $n XMPCS] {XMPCS {OUT G AVDD}} bar 1]]
+    place_channel c1
+    strap AVDD 0.6
+    end_cell olibuf_pass {AVDD OUT G}
+}
+
+# ---------------------------------------------------------------------------
+# olibuf_outstage
+# ---------------------------------------------------------------------------
+# Rows from the bottom: NMOS fold sinks, MNSF/MND in their deep n-well,
+# MPSF/MPD in their n-well, PMOS fold sources and G load, PMOS switches and
+# clamps, NMOS switches and clamps, resistors. Straps on the right, then the
+# capacitors.
+
+proc olibuf_outstage {} {
+    start_cell olibuf_outstage
+    foreach net {AVDD AVSS OUT} { set ::wide($net) 1.0 }
+
+    channel c0 {AVSS NB2}
+    channel c1 {iosn VB1 FP FS G VB2 G2F G2O OUT X}
+    channel c2 {FN GN AVDD}
+    channel c3 {FP GP X OUT AVDD}
+    channel c4 {VB2 FN FQ NB1 G1F G2O iosp G VB1 sw1_n sw2_n}
+    channel c5 {ena AVDD GN X GP OUT}
+    channel c6 {iosn ena_n VB2 AVSS sw1 sw2 G2F NB1 NB2 G}
+    channel c7 {AVDD AVSS GZ G1F sw2_n G2O}
+
+    # fold sinks, MN1 and the sink switches
+    place_channel c0
+    set nfold {XMBN {iosn iosn AVSS} XMB1 {VB1 iosn AVSS} XMFP0 {FP iosn AVSS}
+               XMFPS {FS iosn AVSS} XMSNK {OUT iosn AVSS}}
+    row c0 c1 n AVSS [list \
+        [list 0 XMSNK [centroid {XMSNK XMFPS XMFP0 XMB1 XMBN}] $nfold bar 1] \
+        [list 0 XMN1 [around XMN1 XMN1R] {XMN1 {G VB2 FP} XMN1R {VB2 VB2 NB2}} bar 1] \
+        [list 0 XMSW2F XMSW2F {XMSW2F {FP G2F FS}}] \
+        [list 0 XMSW2O XMSW2O {XMSW2O {OUT G2O FS}}]]
+
+    # MNSF and MND
+    place_channel c1
+    row c1 c2 iso OUT [list \
+        [list 0 XMNSF [centroid {XMNSF XMND}] {XMNSF {FN GN OUT} XMND {GN GN X}} bar 1]]
+
+    # MPSF and MPD
+    place_channel c2
+    row c2 c3 p OUT [list \
+        [list 0 XMPSF [centroid {XMPSF XMPD}] {XMPSF {FP GP OUT} XMPD {GP GP X}} bar 1]]
+
+    # fold sources, MP1 and the G load
+    place_channel c3
+    set pfold {XMBP {iosp iosp AVDD} XMB2 {VB2 iosp AVDD} XMFN0 {FN iosp AVDD}
+               XMFNS {FQ iosp AVDD}}
+    row c3 c4 p AVDD [list \
+        [list 0 XMFNS [centroid {XMFNS XMFN0 XMB2 XMBP}] $pfold bar 1] \
+        [list 0 XMP1 [around XMP1 XMP1R] {XMP1 {G VB1 FN} XMP1R {VB1 VB1 NB1}} bar 1] \
+        [list 0 XMSW1F XMSW1F {XMSW1F {FN G1F FQ}}] \
+        [list 0 XMPG XMPG {XMPG {G G AVDD}}] \
+        [list 0 XT1P XT1P {XT1P {G1F sw1_n AVDD}}] \
+        [list 0 XT3P XT3P {XT3P {G2O sw2_n AVDD}}]]
+
+    # PMOS switches and clamps
+    place_channel c4
+    row c4 c5 p AVDD [list \
+        [list 0 XSW1P XSW1P {XSW1P {GN sw1_n X}}] \
+        [list 0 XSW2P XSW2P {XSW2P {X sw2_n GP}}] \
+        [list 0 XPDBP XPDBP {XPDBP {iosp ena AVDD}}] \
+        [list 0 XPDV1 XPDV1 {XPDV1 {VB1 ena AVDD}}] \
+        [list 0 XPDG XPDG {XPDG {G ena AVDD}}] \
+        [list 0 XPDNP XPDNP {XPDNP {GN ena OUT}}] \
+        [list 0 XPDPP XPDPP {XPDPP {GP ena OUT}}]]
+
+    # NMOS switches and clamps
+    place_channel c5
+    row c5 c6 n AVSS [list \
+        [list 0 XSW1N XSW1N {XSW1N {GN sw1 X}}] \
+        [list 0 XSW2N XSW2N {XSW2N {X sw2 GP}}] \
+        [list 0 XPDBN XPDBN {XPDBN {iosn ena_n AVSS}}] \
+        [list 0 XPDV2 XPDV2 {XPDV2 {VB2 ena_n AVSS}}] \
+        [list 0 XPDNN XPDNN {XPDNN {GN ena_n OUT}}] \
+        [list 0 XPDPN XPDPN {XPDPN {GP ena_n OUT}}] \
+        [list 0 XT2N XT2N {XT2N {G2F sw2 AVSS}}]]
+
+    # resistors
+    place_channel c6
+    row c6 c7 n AVSS [list \
+        [list 0 res XR1 NB1 AVDD] \
+        [list 0 res XR2 NB2 AVSS] \
+        [list 0 res XRZ G GZ] \
+        [list 0 res XT1R sw1 G1F] \
+        [list 0 res XT2R G2F sw2_n] \
+        [list 0 res XT3R sw2 G2O]]
+    place_channel c7
+    set top $::ycur
+
+    # capacitors: a column right of the straps, XCZ beside it
+    set nets {AVSS AVDD OUT X GN GP FN FP G VB1 VB2 iosn NB1 NB2 G1F G2F G2O GZ sw2_n}
+    set xs [expr {$::xright + 1.0}]
+    set xcap [expr {$xs + 1.4 * [llength $nets] + 3.0}]
+    set y 0.0
+    foreach {dev topnet botnet} {XCDN GN X  XCDP X GP  XT1C G1F AVSS  XT2C G2F AVSS  XT3C G2O AVSS} {
+        lassign [mim $xcap $y $dev] x1 y1 x2 y2
+        cap_wire $botnet $xcap [expr {$y1 + 3.0}] bottom
+        cap_wire $topnet $xcap [expr {$y1 + 6.0}] top
+        if {$dev eq "XCDN"} { set ygap [expr {$y2 + 1.5}] }
+        set y [expr {$y2 + ($dev eq "XCDN" ? 7.0 : 3.0)}]
+    }
+    set xcz [expr {$xcap + [lindex $::size(XCDN) 1] + 5.0}]
+    mim $xcz 0.0 XCZ
+    rect metal3 [expr {$xcap + [lindex $::size(XCDN) 1] + 2.0}] [expr {$ygap - 0.5}] [expr {$xcz - 0.3}] [expr {$ygap + 0.5}]
+    via3 [expr {$xcap + [lindex $::size(XCDN) 1] + 2.6}] $ygap
+    lappend ::capys(AVDD) $ygap
+    lappend ::capwires [list AVDD [expr {$xcap + [lindex $::size(XCDN) 1] + 2.6}] $ygap]
+    rect metal4 [expr {$xcap + [lindex $::size(XCDN) 1] + 2.0}] [expr {$ygap + 1.5}] [expr {$xcz + 0.3}] [expr {$ygap + 2.5}]
+    lappend ::capys(GZ) [expr {$ygap + 2.0}]
+    lappend ::capwires [list GZ [expr {$xcap + [lindex $::size(XCDN) 1] + 2.3}] [expr {$ygap + 2.0}]]
+
+    # straps
+    set i 0
+    foreach net $nets {
+        set extra {}
+        if {[info exists ::capys($net)]} { set extra $::capys($net) }
+        strap $net [expr {$xs + 1.4 * $i}] $extra
+        incr i
+    }
+    finish_caps
+    end_cell olibuf_outstage {AVDD AVSS OUT GN GP X sw1 sw1_n sw2 sw2_n iosp iosn ena ena_n G}
+}
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+
+set cells {olibuf_pass olibuf_outstage olibuf_r2rdet}
+if {[info exists env(OLIBUF_CELLS)]} { set cells $env(OLIBUF_CELLS) }
+foreach cell $cells {
+    if {[info procs $cell] ne ""} { $cell }
+}
+quit -noprompt

@@ -63,6 +63,89 @@ array set size {
     XPDNP   {pfet    0.25   2     1}
     XPDPN   {nfetlvt 0.42   2     1}
     XPDPP   {pfet    0.25   2     1}
+
+    XBP     {pfet    4      2     5}
+    XBN     {nfet    10     1     5}
+    XFL     {pfet    4      2     9}
+    XRHL    {res     0.35   47}
+    XRPL    {pfet    0.15   25    1}
+    XRL0    {res     0.35   79}
+    XSWH    {pfet    0.25   4     1}
+    XRHH    {res     0.35   47}
+    XRH0    {res     0.35   88}
+    XRNH    {nfetlvt 0.35   25    1}
+    XFN     {pfet    4      2     2}
+    XDN     {nfet    10     1     2}
+    XSH     {nfet    10     1     9}
+    XLA1    {nfetlvt 4      5     2}
+    XLA2    {nfetlvt 4      5     2}
+    XLTA    {nfet    20     1     4}
+    XLB1    {nfetlvt 4      5     2}
+    XLB2    {nfetlvt 4      5     2}
+    XLTB    {nfet    20     1     3}
+    XLD     {pfet    0.25   20    2}
+    XLM     {pfet    0.25   20    2}
+    XLH1    {nfet    20     1     1}
+    XLH2    {nfet    10     1     1}
+    XLHW    {nfet    0.25   1     1}
+    XHA1    {nfetlvt 4      5     2}
+    XHA2    {nfetlvt 4      5     2}
+    XHTA    {nfet    20     1     5}
+    XHB1    {nfetlvt 4      5     2}
+    XHB2    {nfetlvt 4      5     2}
+    XHTB    {nfet    20     1     4}
+    XHD     {pfet    0.25   20    2}
+    XHM     {pfet    0.25   20    2}
+    XHH1    {nfet    20     1     1}
+    XHH2    {nfet    10     1     1}
+    XHHW    {nfet    0.25   1     1}
+    XLS     {pfet    0.25   4     1}
+    XLK     {nfet    10     1     1}
+    XHS     {pfet    0.25   4     1}
+    XHK     {nfet    10     1     1}
+    XG1N    {nfet    0.25   0.5   1}
+    XG1P    {pfet    0.25   1     1}
+    XG2N    {nfet    0.25   0.5   1}
+    XG2P    {pfet    0.25   1     1}
+    XD1P    {pfet    0.25   1     1}
+    XD1N    {nfet    0.25   0.5   1}
+    XD1S    {nfet    10     1     1}
+    XD1C    {mim     7      7}
+    XD1BN   {nfet    0.25   0.5   1}
+    XD1BP   {pfet    0.25   1     1}
+    XD2P    {pfet    0.25   1     1}
+    XD2N    {nfet    0.25   0.5   1}
+    XD2S    {nfet    10     1     1}
+    XD2C    {mim     7      7}
+    XD2BN   {nfet    0.25   0.5   1}
+    XD2BP   {pfet    0.25   1     1}
+    XG3NA   {nfet    0.25   1     1}
+    XG3NB   {nfet    0.25   1     1}
+    XG3PA   {pfet    0.25   1     1}
+    XG3PB   {pfet    0.25   1     1}
+    XG4N    {nfet    0.25   0.5   1}
+    XG4P    {pfet    0.25   1     1}
+    XG5NA   {nfet    0.25   1     1}
+    XG5NB   {nfet    0.25   1     1}
+    XG5NC   {nfet    0.25   1     1}
+    XG5PA   {pfet    0.25   1     1}
+    XG5PB   {pfet    0.25   1     1}
+    XG5PC   {pfet    0.25   1     1}
+    XG6N    {nfet    0.25   0.5   1}
+    XG6P    {pfet    0.25   1     1}
+    XPBP    {pfet    0.25   1     1}
+    XPBN    {nfet    0.5    1     1}
+    XPNS    {nfet    0.5    1     1}
+    XPQL    {nfet    0.5    1     1}
+    XPHN    {nfet    0.5    1     1}
+    XPQH    {nfet    0.5    1     1}
+    XPOL    {pfet    0.25   1     1}
+    XPEL    {nfet    0.25   1     1}
+    XPOH    {nfet    0.25   1     1}
+    XPK1    {nfet    0.25   1     1}
+    XPK2    {nfet    0.25   1     1}
+    XPLD    {pfet    0.25   1     1}
+    XPHD    {pfet    0.25   1     1}
 }
 
 # ---------------------------------------------------------------------------
@@ -266,9 +349,20 @@ proc fingers {x0 y0 type L W seq nets {gates bar} {dummy 0}} {
     # strips and gates
     set items {}
     set prev ""
+    set k 0
     foreach dev $seq {
         lassign [dict get $nets $dev] d g s
-        if {$prev eq $d} { set l $d; set r $s } else { set l $s; set r $d }
+        incr k
+        set next [lindex $seq $k]
+        if {$prev eq $d} {
+            set l $d; set r $s
+        } elseif {$prev eq $s} {
+            set l $s; set r $d
+        } elseif {$next ne "" && $next ne $dev && [lsearch -exact [dict get $nets $next] $s] >= 0} {
+            set l $d; set r $s
+        } else {
+            set l $s; set r $d
+        }
         if {$prev ne $l} {
             if {$prev ne ""} { lappend items brk }
             lappend items [list sd $l]
@@ -603,13 +697,12 @@ proc olibuf_pass {} {
     set ::wide(AVDD) 3.0
     set ::wide(OUT)  3.0
     channel c0 {AVDD}
-    channel c1 {G OUT AVDD}
+    channel c1 {G OUT}
     place_channel c0
     set n [lindex $::size(XMPCS) 3]
     row c0 c1 p AVDD [list \
         [list 0 XMPCS [lrepeat $n XMPCS] {XMPCS {OUT G AVDD}} bar 1]]
     place_channel c1
-    strap AVDD 0.6
     end_cell olibuf_pass {AVDD OUT G}
 }
 
@@ -732,6 +825,157 @@ proc olibuf_outstage {} {
     }
     finish_caps
     end_cell olibuf_outstage {AVDD AVSS OUT GN GP X sw1 sw1_n sw2 sw2_n iosp iosn ena ena_n G}
+}
+
+# ---------------------------------------------------------------------------
+# olibuf_r2rdet
+# ---------------------------------------------------------------------------
+# Rows from the bottom: the long tails (each common-centroid group cut in
+# two rows, the second half-row mirrored), the idetn and NSH mirrors, the
+# comparator quads, NMOS logic, the MNSF replica in its deep n-well, the
+# MPSF replica in its n-well, PMOS bias and mirror loads, PMOS logic,
+# resistors. Straps on the right, then the delay capacitors.
+
+proc halves {seq} {
+    set n [expr {([llength $seq] + 1) / 2}]
+    return [list [lrange $seq 0 [expr {$n - 1}]] [lrange $seq $n end]]
+}
+
+proc singles {devs nets} {
+    set entries {}
+    foreach dev $devs { lappend entries [list 0 $dev $dev [dict create $dev [dict get $nets $dev]]] }
+    return $entries
+}
+
+proc olibuf_r2rdet {} {
+    start_cell olibuf_r2rdet
+    foreach net {AVDD AVSS} { set ::wide($net) 1.0 }
+
+    set tails {XLTA {SLA idetn AVSS} XLTB {SLB idetn AVSS} XLH1 {LH idetn LH2}
+               XHTA {SHA idetn AVSS} XHTB {SHB idetn AVSS} XHH1 {HH idetn HH2}}
+    set mirror {XBN {idetn idetn AVSS} XLH2 {LH2 idetn AVSS} XHH2 {HH2 idetn AVSS}
+                XLK {EL idetn AVSS} XHK {EH idetn AVSS} XD1S {KD1S idetn AVSS}
+                XD2S {KD2S idetn AVSS} XDN {NSH NSH AVSS} XSH {QH NSH AVSS}}
+    set pairs {XLA1 {LD IN SLA} XLA2 {OL QL SLA} XLB1 {LD IN SLB} XLB2 {OL QH SLB}
+               XHA1 {HD IN SHA} XHA2 {OH QL SHA} XHB1 {HD IN SHB} XHB2 {OH QH SHB}}
+    set nlogic {XG1N {ELB EL AVSS} XG2N {EHB EH AVSS} XD1N {KD1 sw1_n KD1S}
+                XD1BN {ED1 KD1 AVSS} XD2N {KD2 sw2_n KD2S} XD2BN {ED2 KD2 AVSS}
+                XG3NA {sw2_n EL G3M} XG3NB {G3M ED1 AVSS} XG4N {sw2 sw2_n AVSS}
+                XG5NA {sw1_n EHB G5M} XG5NB {G5M ELB G5L} XG5NC {G5L ED2 AVSS}
+                XG6N {sw1 sw1_n AVSS} XLHW {OL EL LH} XHHW {OH EH HH}
+                XPBN {idetn enb_n AVSS} XPNS {NSH enb_n AVSS} XPQL {QL enb_n AVSS}
+                XPHN {HN enb_n AVSS} XPQH {QH enb_n AVSS} XPEL {EL enb_n AVSS}
+                XPOH {OH enb_n AVSS} XPK1 {KD1 enb_n AVSS} XPK2 {KD2 enb_n AVSS}}
+    set pbias {XBP {idetp idetp AVDD} XFL {QL idetp AVDD} XFN {NSH idetp AVDD}
+               XLD {LD LD AVDD} XLM {OL LD AVDD} XHD {HD HD AVDD} XHM {OH HD AVDD}}
+    set plogic {XSWH {HT enb_n AVDD} XLS {EL OL AVDD} XHS {EH OH AVDD}
+                XG1P {ELB EL AVDD} XG2P {EHB EH AVDD} XD1P {KD1 sw1_n AVDD}
+                XD1BP {ED1 KD1 AVDD} XD2P {KD2 sw2_n AVDD} XD2BP {ED2 KD2 AVDD}
+                XG3PA {sw2_n EL AVDD} XG3PB {sw2_n ED1 AVDD} XG4P {sw2 sw2_n AVDD}
+                XG5PA {sw1_n EHB AVDD} XG5PB {sw1_n ELB AVDD} XG5PC {sw1_n ED2 AVDD}
+                XG6P {sw1 sw1_n AVDD} XPBP {idetp enb AVDD} XPOL {OL enb AVDD}
+                XPLD {LD enb AVDD} XPHD {HD enb AVDD}}
+
+    channel c0  {}
+    channel c1  {idetn SLA SLB LH LH2 AVSS}
+    channel c2  {idetn SLA SLB LH LH2 AVSS}
+    channel c3  {idetn SHA SHB HH HH2 AVSS}
+    channel c4  {idetn SHA SHB HH HH2 AVSS}
+    channel c5  {idetn LH2 HH2 EL EH KD1S KD2S NSH QH AVSS}
+    channel c6  {idetn LH2 HH2 EL EH KD1S KD2S NSH QH AVSS}
+    channel c7  {LD IN SLA OL QL SLB QH HD SHA OH SHB AVSS}
+    channel c8  {ELB EHB KD1 ED1 KD2 ED2 G3M G5M G5L sw1 sw2 sw1_n sw2_n EL EH
+                 OL OH LH HH KD1S KD2S idetn enb_n NSH QL HN QH}
+    channel c9  {DH0 HN QH AVDD}
+    channel c10 {DL0 AVSS QLS AVDD}
+    channel c11 {idetp QL NSH LD OL HD OH AVDD}
+    channel c12 {enb_n EL OL EH OH ELB EHB KD1 sw1_n ED1 KD2 sw2_n ED2 sw2 sw1
+                 idetp enb LD HD HT QL DL0 DH0}
+    channel c13 {QLS AVSS HN}
+
+    # tails
+    lassign [halves [centroid {XLTA XLTB XLH1}]] a b
+    place_channel c0
+    row c0 c1 n AVSS [list [list 0 XLTA $a $tails]]
+    place_channel c1
+    row c1 c2 n AVSS [list [list 0 XLTA $b $tails]]
+    lassign [halves [centroid {XHTA XHTB XHH1}]] a b
+    place_channel c2
+    row c2 c3 n AVSS [list [list 0 XHTA $a $tails]]
+    place_channel c3
+    row c3 c4 n AVSS [list [list 0 XHTA $b $tails]]
+
+    # idetn and NSH mirrors
+    lassign [halves [centroid {XBN XLH2 XHH2 XLK XHK XD1S XD2S}]] a b
+    lassign [halves [centroid {XSH XDN}]] c d
+    place_channel c4
+    row c4 c5 n AVSS [list [list 0 XBN $a $mirror] [list 0 XSH $c $mirror]]
+    place_channel c5
+    row c5 c6 n AVSS [list [list 0 XBN $b $mirror] [list 0 XSH $d $mirror]]
+
+    # comparator quads
+    place_channel c6
+    row c6 c7 n AVSS [list \
+        [list 0 XLA1 {XLA1 XLA2 XLA2 XLA1 XLB1 XLB2 XLB2 XLB1} $pairs each] \
+        [list 0 XHA1 {XHA1 XHA2 XHA2 XHA1 XHB1 XHB2 XHB2 XHB1} $pairs each]]
+
+    # NMOS logic and power-down
+    place_channel c7
+    row c7 c8 n AVSS [singles [dict keys $nlogic] $nlogic]
+
+    # MNSF replica
+    place_channel c8
+    row c8 c9 iso QH [list [list 0 XRNH XRNH {XRNH {DH0 HN QH}} bar 1]]
+
+    # MPSF replica
+    place_channel c9
+    row c9 c10 p QLS [list [list 0 XRPL XRPL {XRPL {DL0 AVSS QLS}} bar 1]]
+
+    # PMOS bias and mirror loads
+    place_channel c10
+    row c10 c11 p AVDD [list \
+        [list 0 XFL [centroid {XFL XBP XFN}] $pbias] \
+        [list 0 XLD {XLD XLM XLM XLD} $pbias] \
+        [list 0 XHD {XHD XHM XHM XHD} $pbias]]
+
+    # PMOS logic and power-down
+    place_channel c11
+    row c11 c12 p AVDD [singles [dict keys $plogic] $plogic]
+
+    # resistors
+    place_channel c12
+    row c12 c13 n AVSS [list \
+        [list 0 res XRHL QL QLS] \
+        [list 0 res XRL0 DL0 AVSS] \
+        [list 0 res XRHH HT HN] \
+        [list 0 res XRH0 DH0 HN]]
+    place_channel c13
+
+    # straps for every net on more than one channel, then the capacitors
+    set nets {}
+    foreach key [lsort [array names ::track]] {
+        set net [lindex [split $key ,] 1]
+        if {[llength [array names ::track *,$net]] > 1 && [lsearch -exact $nets $net] < 0} { lappend nets $net }
+    }
+    foreach net {KD1 KD2} { if {[lsearch -exact $nets $net] < 0} { lappend nets $net } }
+    set xs [expr {$::xright + 1.0}]
+    set xcap [expr {$xs + 1.4 * [llength $nets] + 3.0}]
+    set y 2.0
+    foreach {dev topnet} {XD1C KD1 XD2C KD2} {
+        lassign [mim $xcap $y $dev] x1 y1 x2 y2
+        cap_wire AVSS $xcap [expr {$y1 + 1.5}] bottom
+        cap_wire $topnet $xcap [expr {$y1 + 4.5}] top
+        set y [expr {$y2 + 4.0}]
+    }
+    set i 0
+    foreach net $nets {
+        set extra {}
+        if {[info exists ::capys($net)]} { set extra $::capys($net) }
+        strap $net [expr {$xs + 1.4 * $i}] $extra
+        incr i
+    }
+    finish_caps
+    end_cell olibuf_r2rdet {AVDD AVSS IN sw1 sw1_n sw2 sw2_n idetp idetn enb enb_n}
 }
 
 # ---------------------------------------------------------------------------

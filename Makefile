@@ -12,7 +12,7 @@ PYTHON  ?= python3
 
 BENCHES := function wakeup ac loadstep offset iq ipd handoff stability
 
-.PHONY: all run test rtl gmid $(BENCHES) kicks pd_pulse overrange vout-sweep clean
+.PHONY: all run test rtl gmid layout layout-png $(BENCHES) kicks pd_pulse overrange vout-sweep clean
 
 all: rtl
 
@@ -28,6 +28,24 @@ build/rtl/olibuf_seq.vvp: rtl/olibuf_seq.sv
 
 gmid:
 	$(PYTHON) sizing/gmid.py
+
+# ---------------------------------------------------------------------------
+# Layout of the drawn leaf blocks, and their pictures in doc/
+# ---------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+DRAWN    := olibuf_pass olibuf_outstage olibuf_r2rdet
+GDS      := $(DRAWN:%=build/layout/%.gds)
+
+layout: $(GDS)
+
+$(GDS) &: layout/olibuf_layout.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    layout/olibuf_layout.tcl </dev/null
+
+layout-png: $(GDS)
+	klayout -zz -r layout/olibuf_png.py -rd cells="$(DRAWN)"
 
 # ---------------------------------------------------------------------------
 # Main job: the whole buffer waking up and following IN at typical

@@ -248,7 +248,7 @@ proc finish_pins {} {
                 lassign [lindex $list $j] nb xb yb1 yb2 wb
                 if {$na eq $nb} continue
                 if {abs($xa - $xb) < ($wa + $wb) / 2.0 + 0.14 && $ya1 < $yb2 + 0.14 && $yb1 < $ya2 + 0.14} {
-                    puts stderr "riser clash in $key: $na at $xa and $nb at $xb"
+                    error "risers of $na and $nb meet in $key at x = $xa"
                 }
             }
         }
@@ -982,9 +982,12 @@ proc olibuf_r2rdet {} {
 # Main
 # ---------------------------------------------------------------------------
 
+# Magic stays at its prompt after a script error, so every error must end
+# the run with a non-zero status for make.
 set cells {olibuf_pass olibuf_outstage olibuf_r2rdet}
 if {[info exists env(OLIBUF_CELLS)]} { set cells $env(OLIBUF_CELLS) }
-foreach cell $cells {
-    if {[info procs $cell] ne ""} { $cell }
+if {[catch {foreach cell $cells { $cell }} problem]} {
+    puts stderr "olibuf_layout: $problem"
+    exit 1
 }
 quit -noprompt

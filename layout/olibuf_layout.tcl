@@ -3,6 +3,8 @@
 # ---------------------------------------------------------------------------
 # Run by make layout under Magic with the kit's magicrc. Writes
 # build/layout/CELL.gds for each cell named in OLIBUF_CELLS (default all).
+# OLIBUF_NETLABELS=1 adds a plain label to every track, which names the
+# nets in Magic's own extraction when a short has to be found.
 
 # ---------------------------------------------------------------------------
 # Device sizes
@@ -11,9 +13,13 @@
 # res_high_po:  w  l (split into equal straight pieces in series)
 # MIM:          w  l (one plate)
 
+# olibuf_pass
 array set size {
     XMPCS   {pfet    0.18   7     64}
+}
 
+# olibuf_outstage
+array set size {
     XMBP    {pfet    0.25   5     1}
     XMBN    {nfet    0.5    2     1}
     XR1     {res     0.35   30}
@@ -63,7 +69,11 @@ array set size {
     XPDNP   {pfet    0.25   2     1}
     XPDPN   {nfetlvt 0.42   2     1}
     XPDPP   {pfet    0.25   2     1}
+}
 
+# olibuf_r2rdet. Each comparator device (W = 10 um, one finger in the
+# schematic) is drawn as two 5 um fingers for its common-centroid quad.
+array set size {
     XBP     {pfet    4      2     5}
     XBN     {nfet    10     1     5}
     XFL     {pfet    4      2     9}
@@ -287,13 +297,6 @@ proc finish_tracks {} {
 # ---------------------------------------------------------------------------
 # Finger array
 # ---------------------------------------------------------------------------
-# seq names the device of each finger, nets maps a device to {d g s}. The
-# fingers alternate source and drain, and a strip is shared where the nets
-# of the neighbouring fingers agree; elsewhere the diffusion is broken. With
-# dummy set, one shorted finger closes each end, tied to the end strip.
-# gates "bar": one poly bar and a contact at the left end; "each": a contact
-# on every gate (L of 0.5 um or more).
-
 # Common-centroid finger order: pairs of each device spread evenly over
 # the left half and mirrored into the right half. Odd pairs and single
 # fingers go to the centre.
@@ -337,6 +340,13 @@ proc around {dev inner} {
     set a [expr {$n / 2}]
     return [concat [lrepeat $a $dev] [lrepeat [lindex $::size($inner) 3] $inner] [lrepeat [expr {$n - $a}] $dev]]
 }
+
+# seq names the device of each finger, nets maps a device to {d g s}. The
+# fingers alternate source and drain, and a strip is shared where the nets
+# of the neighbouring fingers agree; elsewhere the diffusion is broken. With
+# dummy set, one shorted finger closes each end, tied to the end strip.
+# gates "bar": one poly bar and a contact at the left end; "each": a contact
+# on every gate (L of 0.5 um or more).
 
 proc fingers {x0 y0 type L W seq nets {gates bar} {dummy 0}} {
     global SD BREAK BAR
@@ -805,15 +815,18 @@ proc olibuf_outstage {} {
         if {$dev eq "XCDN"} { set ygap [expr {$y2 + 1.5}] }
         set y [expr {$y2 + ($dev eq "XCDN" ? 7.0 : 3.0)}]
     }
-    set xcz [expr {$xcap + [lindex $::size(XCDN) 1] + 5.0}]
+    set column 0.0
+    foreach dev {XCDN XCDP XT1C XT2C XT3C} { set column [expr {max($column, [lindex $::size($dev) 1])}] }
+    set xcz [expr {$xcap + $column + 5.0}]
+    set xv [expr {$xcap + $column + 2.6}]
     mim $xcz 0.0 XCZ
-    rect metal3 [expr {$xcap + [lindex $::size(XCDN) 1] + 2.0}] [expr {$ygap - 0.5}] [expr {$xcz - 0.3}] [expr {$ygap + 0.5}]
-    via3 [expr {$xcap + [lindex $::size(XCDN) 1] + 2.6}] $ygap
+    rect metal3 [expr {$xv - 0.6}] [expr {$ygap - 0.5}] [expr {$xcz - 0.3}] [expr {$ygap + 0.5}]
+    via3 $xv $ygap
     lappend ::capys(AVDD) $ygap
-    lappend ::capwires [list AVDD [expr {$xcap + [lindex $::size(XCDN) 1] + 2.6}] $ygap]
-    rect metal4 [expr {$xcap + [lindex $::size(XCDN) 1] + 2.0}] [expr {$ygap + 1.5}] [expr {$xcz + 0.3}] [expr {$ygap + 2.5}]
+    lappend ::capwires [list AVDD $xv $ygap]
+    rect metal4 [expr {$xv - 0.6}] [expr {$ygap + 1.5}] [expr {$xcz + 0.3}] [expr {$ygap + 2.5}]
     lappend ::capys(GZ) [expr {$ygap + 2.0}]
-    lappend ::capwires [list GZ [expr {$xcap + [lindex $::size(XCDN) 1] + 2.3}] [expr {$ygap + 2.0}]]
+    lappend ::capwires [list GZ [expr {$xv - 0.3}] [expr {$ygap + 2.0}]]
 
     # straps
     set i 0

@@ -843,11 +843,12 @@ proc olibuf_outstage {} {
 # ---------------------------------------------------------------------------
 # olibuf_r2rdet
 # ---------------------------------------------------------------------------
-# Rows from the bottom: the long tails (each common-centroid group cut in
-# two rows, the second half-row mirrored), the idetn and NSH mirrors, the
-# comparator quads, NMOS logic, the MNSF replica in its deep n-well, the
-# MPSF replica in its n-well, PMOS bias and mirror loads, PMOS logic,
-# resistors. Straps on the right, then the delay capacitors.
+# Two columns of rows with the straps between them. First column from the
+# bottom: the long tails (each common-centroid group cut in two rows, the
+# second half-row mirrored), the idetn and NSH mirrors, the comparator
+# quads, NMOS and PMOS logic. Second column: the MNSF replica in its deep
+# n-well, the MPSF replica in its n-well, PMOS bias and mirror loads,
+# resistors.
 
 proc halves {seq} {
     set n [expr {([llength $seq] + 1) / 2}]
@@ -897,16 +898,17 @@ proc olibuf_r2rdet {} {
     channel c5  {idetn LH2 HH2 EL EH KD1S KD2S NSH QH AVSS}
     channel c6  {idetn LH2 HH2 EL EH KD1S KD2S NSH QH AVSS}
     channel c7  {LD IN SLA OL QL SLB QH HD SHA OH SHB AVSS}
-    channel c8  {ELB EHB KD1 ED1 KD2 ED2 G3M G5M G5L sw1 sw2 sw1_n sw2_n EL EH
-                 OL OH LH HH KD1S KD2S idetn enb_n NSH QL HN QH}
-    channel c9  {DH0 HN QH AVDD}
-    channel c10 {DL0 AVSS QLS AVDD}
-    channel c11 {idetp QL NSH LD OL HD OH AVDD}
-    channel c12 {enb_n EL OL EH OH ELB EHB KD1 sw1_n ED1 KD2 sw2_n ED2 sw2 sw1
-                 idetp enb LD HD HT QL DL0 DH0}
-    channel c13 {QLS AVSS HN}
+    channel c8  {G3M G5M G5L KD1S KD2S LH HH idetn NSH QL HN QH
+                 ELB EHB KD1 ED1 KD2 ED2 sw1 sw2 sw1_n sw2_n EL EH OL OH enb_n}
+    channel c9  {EL OL EH OH ELB EHB KD1 sw1_n ED1 KD2 sw2_n ED2 sw2 sw1 enb_n
+                 HT idetp enb LD HD AVDD}
+    channel c10 {}
+    channel c11 {DH0 HN QH AVDD}
+    channel c12 {DL0 AVSS QLS}
+    channel c13 {idetp NSH LD OL HD OH AVDD QL DL0 HT DH0}
+    channel c14 {QLS AVSS HN}
 
-    # tails
+    # first column: tails
     lassign [halves [centroid {XLTA XLTB XLH1}]] a b
     place_channel c0
     row c0 c1 n AVSS [list [list 0 XLTA $a $tails]]
@@ -932,47 +934,49 @@ proc olibuf_r2rdet {} {
         [list 0 XLA1 {XLA1 XLA2 XLA2 XLA1 XLB1 XLB2 XLB2 XLB1} $pairs each] \
         [list 0 XHA1 {XHA1 XHA2 XHA2 XHA1 XHB1 XHB2 XHB2 XHB1} $pairs each]]
 
-    # NMOS logic and power-down
+    # logic and power-down, NMOS then PMOS
     place_channel c7
     row c7 c8 n AVSS [singles [dict keys $nlogic] $nlogic]
-
-    # MNSF replica
     place_channel c8
-    row c8 c9 iso QH [list [list 0 XRNH XRNH {XRNH {DH0 HN QH}} bar 1]]
-
-    # MPSF replica
+    row c8 c9 p AVDD [singles [dict keys $plogic] $plogic]
     place_channel c9
-    row c9 c10 p QLS [list [list 0 XRPL XRPL {XRPL {DL0 AVSS QLS}} bar 1]]
+    set top $::ycur
 
-    # PMOS bias and mirror loads
+    # straps between the columns, for every net on more than one channel
+    set nets {}
+    set seen {}
+    foreach name [lsort -dictionary [array names ::chan]] {
+        foreach net $::chan($name) {
+            if {[lsearch -exact $seen $net] >= 0 && [lsearch -exact $nets $net] < 0} { lappend nets $net }
+            lappend seen $net
+        }
+    }
+    foreach net {KD1 KD2} { if {[lsearch -exact $nets $net] < 0} { lappend nets $net } }
+    set xs [expr {$::xright + 1.0}]
+
+    # second column: MNSF replica, MPSF replica, PMOS bias and mirror loads,
+    # resistors
+    set ::ycur 0.0
+    set ::xleft [expr {$xs + 1.4 * [llength $nets]}]
     place_channel c10
-    row c10 c11 p AVDD [list \
+    row c10 c11 iso QH [list [list 0 XRNH XRNH {XRNH {DH0 HN QH}} bar 1]]
+    set xcap [expr {$::xright + 3.0}]
+    place_channel c11
+    row c11 c12 p QLS [list [list 0 XRPL XRPL {XRPL {DL0 AVSS QLS}} bar 1]]
+    place_channel c12
+    row c12 c13 p AVDD [list \
         [list 0 XFL [centroid {XFL XBP XFN}] $pbias] \
         [list 0 XLD {XLD XLM XLM XLD} $pbias] \
         [list 0 XHD {XHD XHM XHM XHD} $pbias]]
-
-    # PMOS logic and power-down
-    place_channel c11
-    row c11 c12 p AVDD [singles [dict keys $plogic] $plogic]
-
-    # resistors
-    place_channel c12
-    row c12 c13 n AVSS [list \
+    place_channel c13
+    row c13 c14 n AVSS [list \
         [list 0 res XRHL QL QLS] \
         [list 0 res XRL0 DL0 AVSS] \
         [list 0 res XRHH HT HN] \
         [list 0 res XRH0 DH0 HN]]
-    place_channel c13
+    place_channel c14
 
-    # straps for every net on more than one channel, then the capacitors
-    set nets {}
-    foreach key [lsort [array names ::track]] {
-        set net [lindex [split $key ,] 1]
-        if {[llength [array names ::track *,$net]] > 1 && [lsearch -exact $nets $net] < 0} { lappend nets $net }
-    }
-    foreach net {KD1 KD2} { if {[lsearch -exact $nets $net] < 0} { lappend nets $net } }
-    set xs [expr {$::xright + 1.0}]
-    set xcap [expr {$xs + 1.4 * [llength $nets] + 3.0}]
+    # delay capacitors beside the MNSF replica
     set y 2.0
     foreach {dev topnet} {XD1C KD1 XD2C KD2} {
         lassign [mim $xcap $y $dev] x1 y1 x2 y2

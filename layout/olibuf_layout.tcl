@@ -721,8 +721,8 @@ proc olibuf_pass {} {
 # ---------------------------------------------------------------------------
 # Rows from the bottom: NMOS fold sinks, MNSF/MND in their deep n-well,
 # MPSF/MPD in their n-well, PMOS fold sources and G load, PMOS switches and
-# clamps, NMOS switches and clamps, resistors. Straps on the right, then the
-# capacitors.
+# clamps, NMOS switches and clamps, resistors. Straps on the right, then a
+# column of capacitors, and XCZ above them all.
 
 proc olibuf_outstage {} {
     start_cell olibuf_outstage
@@ -803,7 +803,7 @@ proc olibuf_outstage {} {
     place_channel c7
     set top $::ycur
 
-    # capacitors: a column right of the straps, XCZ beside it
+    # capacitors: a column right of the straps, XCZ above the rows
     set nets {AVSS AVDD OUT X GN GP FN FP G VB1 VB2 iosn NB1 NB2 G1F G2F G2O GZ sw2_n}
     set xs [expr {$::xright + 1.0}]
     set xcap [expr {$xs + 1.4 * [llength $nets] + 3.0}]
@@ -812,21 +812,12 @@ proc olibuf_outstage {} {
         lassign [mim $xcap $y $dev] x1 y1 x2 y2
         cap_wire $botnet $xcap [expr {$y1 + 3.0}] bottom
         cap_wire $topnet $xcap [expr {$y1 + 6.0}] top
-        if {$dev eq "XCDN"} { set ygap [expr {$y2 + 1.5}] }
-        set y [expr {$y2 + ($dev eq "XCDN" ? 7.0 : 3.0)}]
+        set y [expr {$y2 + 3.0}]
     }
-    set column 0.0
-    foreach dev {XCDN XCDP XT1C XT2C XT3C} { set column [expr {max($column, [lindex $::size($dev) 1])}] }
-    set xcz [expr {$xcap + $column + 5.0}]
-    set xv [expr {$xcap + $column + 2.6}]
-    mim $xcz 0.0 XCZ
-    rect metal3 [expr {$xv - 0.6}] [expr {$ygap - 0.5}] [expr {$xcz - 0.3}] [expr {$ygap + 0.5}]
-    via3 $xv $ygap
-    lappend ::capys(AVDD) $ygap
-    lappend ::capwires [list AVDD $xv $ygap]
-    rect metal4 [expr {$xv - 0.6}] [expr {$ygap + 1.5}] [expr {$xcz + 0.3}] [expr {$ygap + 2.5}]
-    lappend ::capys(GZ) [expr {$ygap + 2.0}]
-    lappend ::capwires [list GZ [expr {$xv - 0.3}] [expr {$ygap + 2.0}]]
+    set ycz [expr {max($top, $y) + 3.0}]
+    mim 1.0 $ycz XCZ
+    lappend ::capys(AVDD) $ycz
+    lappend ::capys(GZ) [expr {$ycz - 2.0}]
 
     # straps
     set i 0
@@ -836,6 +827,11 @@ proc olibuf_outstage {} {
         strap $net [expr {$xs + 1.4 * $i}] $extra
         incr i
     }
+
+    # the AVDD strap runs into the bottom plate of XCZ, GZ climbs on fourth metal
+    set x $::strapx(GZ)
+    via3 $x [expr {$ycz - 2.0}]
+    rect metal4 [expr {$x - 0.5}] [expr {$ycz - 2.5}] [expr {$x + 0.5}] [expr {$ycz + 1.0}]
     finish_caps
     end_cell olibuf_outstage {AVDD AVSS OUT GN GP X sw1 sw1_n sw2 sw2_n iosp iosn ena ena_n G}
 }

@@ -22,7 +22,8 @@ for name in CELLS:
     view.max_hier()
     view.zoom_fit()
     box = view.cellview(0).layout().top_cell().dbbox()
-    width = SIDE
-    height = max(200, int(SIDE * box.height() / box.width()))
+    scale = SIDE / max(box.width(), box.height())
+    width = max(200, int(box.width() * scale))
+    height = max(200, int(box.height() * scale))
     view.save_image(f"doc/layout_{name}.png", width, height)
     print(f"doc/layout_{name}.png {width}x{height}")

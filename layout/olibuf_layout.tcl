@@ -430,7 +430,6 @@ proc fingers {x0 y0 type L W seq nets {gates bar} {dummy 0}} {
                     rect poly $x $yd [expr {$x + $L}] [expr {$yd + $sd * 0.155}]
                     rect poly [expr {$xc - 0.165}] [expr {$yd + $sd * 0.155}] [expr {$xc + 0.165}] [expr {$yd + $sd * 0.485}]
                     rect pc   [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
-                    lappend ::dummyties [list $xc $yc]
                 }
                 set x [expr {$x + $L}]
             }
@@ -504,9 +503,9 @@ proc ring {x1 y1 x2 y2 type net} {
 # Row of devices between two channels. kind: n (substrate), p (n-well),
 # iso (p-well in deep n-well, n-well ring on AVDD). body: ring net.
 # Each entry: x offset, then the arguments of fingers after x0 y0, or
-# "res" and "mim" entries drawn by their own procedures.
+# "res" and the arguments of res after x y0.
 
-proc row {below above kind body entries {height 0}} {
+proc row {below above kind body entries} {
     set ::below $below
     set ::above $above
     set margin [expr {$kind eq "iso" ? 3.2 : 1.6}]
@@ -527,7 +526,6 @@ proc row {below above kind body entries {height 0}} {
         }
         set x [expr {$x + $::GAPX}]
     }
-    set top [expr {max($top, $y0 + $height)}]
     set x1 [expr {$::xleft + $margin}]
     set x2 [expr {$x - $::GAPX + 1.0}]
     set rb [expr {$y0 - 1.1}]
@@ -536,7 +534,9 @@ proc row {below above kind body entries {height 0}} {
         n   { ring $x1 $rb $x2 $rt p $body }
         p   { ring $x1 $rb $x2 $rt n $body
               rect nwell [expr {$x1 - 0.45}] [expr {$rb - 0.45}] [expr {$x2 + 0.45}] [expr {$rt + 0.45}] }
-        iso { ring $x1 $rb $x2 $rt p $body
+        iso { # the n-well ring overlaps the deep n-well edge by 1.03 um
+              # inside and 0.4 um outside, as the kit's generator draws it
+              ring $x1 $rb $x2 $rt p $body
               set d 1.6
               rect dnwell [expr {$x1 - $d}] [expr {$rb - $d}] [expr {$x2 + $d}] [expr {$rt + $d}]
               set a [expr {$x1 - $d + 0.315}]
@@ -648,7 +648,6 @@ proc start_cell {name} {
     array unset ::capys
     set ::capwires {}
     set ::pins {}
-    set ::dummyties {}
     set ::ycur 0.0
     set ::xleft 0.0
     set ::xright 0.0
@@ -679,11 +678,12 @@ proc end_cell {name ports} {
     finish_tracks
     set i 1
     foreach p $ports { label_port $p $i; incr i }
+    # Magic's own rules, for the drawing log only
     select top cell
     drc check
     drc catchup
     set count [drc list count total]
-    puts "$name: [drc list count total] Magic DRC errors"
+    puts "$name: $count Magic DRC errors"
     if {$count > 0} {
         foreach {why boxes} [drc listall why] {
             set where {}
@@ -693,7 +693,6 @@ proc end_cell {name ports} {
             puts "  $why: [llength $boxes] at [join $where { }]"
         }
     }
-    set bbox [box values]
     file mkdir build/layout
     gds write build/layout/$name.gds
 }

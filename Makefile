@@ -12,7 +12,7 @@ PYTHON  ?= python3
 
 BENCHES := function wakeup ac loadstep offset iq ipd handoff stability
 
-.PHONY: all run test rtl gmid layout layout-png $(BENCHES) kicks pd_pulse overrange vout-sweep clean
+.PHONY: all run test rtl gmid $(BENCHES) kicks pd_pulse overrange vout-sweep clean
 
 all: rtl
 
@@ -36,6 +36,8 @@ gmid:
 PDK_ROOT ?= /opt/pdk
 DRAWN    := olibuf_pass olibuf_outstage olibuf_r2rdet
 GDS      := $(DRAWN:%=build/layout/%.gds)
+
+.PHONY: layout layout-png
 
 layout: $(GDS)
 

@@ -38,6 +38,26 @@ gmid:
 	$(PYTHON) sizing/gmid.py
 
 # ---------------------------------------------------------------------------
+# Layout of the drawn leaf blocks, and their pictures in doc/
+# ---------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+DRAWN    := olibuf_pass olibuf_outstage olibuf_r2rdet
+GDS      := $(DRAWN:%=build/layout/%.gds)
+
+.PHONY: layout layout-png
+
+layout: $(GDS)
+
+$(GDS) &: layout/olibuf_layout.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    layout/olibuf_layout.tcl </dev/null
+
+layout-png: $(GDS)
+	klayout -zz -r layout/olibuf_png.py -rd cells="$(DRAWN)"
+
+# ---------------------------------------------------------------------------
 # Main job: the whole buffer waking up and following IN at typical
 # ---------------------------------------------------------------------------
 

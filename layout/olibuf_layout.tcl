@@ -34,11 +34,11 @@ array set size {
     XMPD    {pfet    0.15   25    8}
     XCDN    {mim     50     50}
     XCDP    {mim     50     50}
-    XMFN0   {pfet    0.25   5     7}
+    XMFN0   {pfet    0.25   5     13}
     XMFNS   {pfet    0.25   5     15}
     XMSW1F  {pfet    0.15   10    1}
     XMP1    {pfet    0.15   3.5   10}
-    XMFP0   {nfet    0.5    2     7}
+    XMFP0   {nfet    0.5    2     12}
     XMFPS   {nfet    0.5    2     14}
     XMSW2F  {nfet    0.15   10    1}
     XMSW2O  {nfet    0.15   10    1}

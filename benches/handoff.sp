@@ -84,7 +84,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save IN OUT AVDD mode d1 d2 xd.gn xd.gp
-save @m.xd.xout.xmnsf.msky130_fd_pr__nfet_01v8_lvt[id] @m.xd.xout.xmpsf.msky130_fd_pr__pfet_01v8[id]
 save @m.xd.xota.xmp9.msky130_fd_pr__pfet_01v8[vdsat] @m.xd.xota.xmn8.msky130_fd_pr__nfet_01v8[vdsat]
 
 * ---------------------------------------------------------------------------
@@ -97,11 +96,9 @@ foreach ma 0 1 2
   let iload = $ma * 1e-3
   alter ILD dc = $&iload
   tran 20n $&tstop
-  let i_mnsf = @m.xd.xout.xmnsf.msky130_fd_pr__nfet_01v8_lvt[id]
-  let i_mpsf = @m.xd.xout.xmpsf.msky130_fd_pr__pfet_01v8[id]
   let vsat_gn = @m.xd.xota.xmp9.msky130_fd_pr__pfet_01v8[vdsat]
   let vsat_gp = @m.xd.xota.xmn8.msky130_fd_pr__nfet_01v8[vdsat]
-  wrdata handoff_{$ma}ma.dat v(IN) v(AVDD) v(OUT) v(mode) v(d1) v(d2) v(xd.gn) v(xd.gp) vsat_gn vsat_gp i_mnsf i_mpsf
+  wrdata handoff_{$ma}ma.dat v(IN) v(AVDD) v(OUT) v(mode) v(d1) v(d2) v(xd.gn) v(xd.gp) vsat_gn vsat_gp
 end
 .endc
 

@@ -307,12 +307,14 @@ def kick_damping(t, v, start):
 def bench_stability(folder):
     worst = None
     for load in LOADS:
-        table = read_table(os.path.join(folder, f"stability_v_{load}.dat"))
-        currents = read_table(os.path.join(folder, f"stability_i_{load}.dat"))
+        table = {}
+        for loop in ("global", "local"):
+            for injection in ("v", "i"):
+                run = read_table(os.path.join(folder, f"stability_{loop}_{injection}_{load}.dat"))
+                if "frequency" in table and not np.array_equal(table["frequency"], column(run, "frequency")):
+                    raise MeasureError(f"the injection runs at {load} differ in frequency")
+                table.update(run)
         freq = column(table, "frequency")
-        if not np.array_equal(freq, column(currents, "frequency")):
-            raise MeasureError(f"the two injection runs at {load} differ in frequency")
-        table.update({name: value for name, value in currents.items() if name != "frequency"})
         margins = {}
         for loop in ("local", "global"):
             gain = loop_gain(complex_column(table, f"{loop}_vx"),
@@ -327,7 +329,7 @@ def bench_stability(folder):
         valid = [margins["local"]] + ([margins["global"]] if margins["local"] > 0 else [])
         emit(f"global_valid_{load}", 1 if margins["local"] > 0 else 0)
         kick = read_table(os.path.join(folder, f"kick_{load}.dat"))
-        zeta, peak = kick_damping(column(kick, "time"), column(kick, "outg"), KICK_AT)
+        zeta, peak = kick_damping(column(kick, "time"), column(kick, "out"), KICK_AT)
         emit(f"kick_zeta_{load}", zeta)
         emit(f"kick_peak_{load}_mv", peak * 1e3)
         least = min(valid)
@@ -437,13 +439,16 @@ def bench_handoff(folder):
             raise MeasureError("the built ramps never reach 0.45 V")
         emit(f"out_error_pp_{load}_mv", float(np.ptp(error)) * 1e3)
 
-        # follower currents 10 mV each side of every threshold
+        # follower gate drives 10 mV each side of every threshold, from the
+        # stage's ports, so that a drawn and extracted stage gives them too
+        drives = {"vgs_mnsf": column(table, "xd.gn") - column(table, "out"),
+                  "vsg_mpsf": column(table, "out") - column(table, "xd.gp")}
         for name in ("tl_f", "tl_r", "th_f", "th_r"):
             part = fall if name.endswith("_f") else rise
             for side, shift in (("below", -0.01), ("above", 0.01)):
-                for device in ("i_mnsf", "i_mpsf"):
-                    current = value_at(vin[part], column(table, device)[part], levels[name] + shift)
-                    emit(f"{device}_{name}_{side}_{load}_ua", current * 1e6)
+                for device, drive in drives.items():
+                    value = value_at(vin[part], drive[part], levels[name] + shift)
+                    emit(f"{device}_{name}_{side}_{load}_mv", value * 1e3)
 
         # the 1 mA load is printed, the row judges 0 and 2 mA
         if load != "1ma":

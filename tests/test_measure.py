@@ -261,8 +261,6 @@ def handoff_table(levels, avdd=1.8, vsat=0.1, points=2001):
         "v(mode)": held * 1.8, "v(d1)": sw1 * ~held, "v(d2)": sw2 * ~held,
         "v(xd.gn)": gn, "v(xd.gp)": gp,
         "vsat_gn": np.full_like(t, vsat), "vsat_gp": np.full_like(t, vsat),
-        "i_mnsf": np.where(sw1 * ~held > 0, 0.0, 130e-6),
-        "i_mpsf": np.where(sw2 * ~held > 0, 0.0, 120e-6),
     }
 
 
@@ -307,8 +305,9 @@ def test_handoff_takes_the_worst_of_0_and_2_ma(tmp_path, capsys, tight_first):
     # the 1 mA load is printed but not judged
     assert float(text.split("margin_mv = ")[1].split()[0]) == pytest.approx(20, abs=1)
     assert float(text.split("reach_n_1ma = ")[1].split()[0]) == pytest.approx(0.86, abs=1e-3)
-    assert float(text.split("i_mpsf_tl_f_below_0ma_ua = ")[1].split()[0]) == pytest.approx(0.0)
-    assert float(text.split("i_mpsf_tl_f_above_0ma_ua = ")[1].split()[0]) == pytest.approx(120)
+    # OUT follows IN in the table, GP sits reach_p - vsat below it
+    assert float(text.split("vsg_mpsf_tl_f_below_0ma_mv = ")[1].split()[0]) == pytest.approx(
+        (GOOD["reach_p"] - 0.1) * 1e3, abs=1)
     assert float(text.split("out_error_pp_0ma_mv = ")[1].split()[0]) == pytest.approx(0)
 
 
@@ -467,17 +466,17 @@ def poles(freq, gain, *frequencies):
 
 def write_stability(folder, local_amps, global_amps, freq):
     for load, local, global_ in zip(measure.LOADS, local_amps, global_amps):
-        voltages = {"frequency": freq}
-        currents = {"frequency": freq}
         for name, amp in (("local", local), ("global", global_)):
             vx, vy, iy = injections(freq, amp)
+            voltages = {"frequency": freq}
+            currents = {"frequency": freq}
             for part, value, columns in (("vx", vx, voltages), ("vy", vy, voltages), ("iy", iy, currents)):
                 columns[f"{name}_{part}_re"] = value.real
                 columns[f"{name}_{part}_im"] = value.imag
-        write_table(folder / f"stability_v_{load}.dat", voltages)
-        write_table(folder / f"stability_i_{load}.dat", currents)
+            write_table(folder / f"stability_{name}_v_{load}.dat", voltages)
+            write_table(folder / f"stability_{name}_i_{load}.dat", currents)
         t, v = kick_wave(0.4)
-        write_table(folder / f"kick_{load}.dat", {"time": t, "v(outg)": v})
+        write_table(folder / f"kick_{load}.dat", {"time": t, "v(out)": v})
 
 
 def figure(text, name):
@@ -513,7 +512,7 @@ def test_stability_drops_a_global_reading_over_an_unstable_local_loop(tmp_path, 
     assert figure(text, "pm_deg") == pytest.approx(figure(text, "pm_local_1ma_deg"))
 
 
-@pytest.mark.parametrize("missing", ["kick_2ma.dat", "stability_i_1ma.dat"])
+@pytest.mark.parametrize("missing", ["kick_2ma.dat", "stability_local_i_1ma.dat"])
 def test_stability_fails_without_a_run(tmp_path, missing):
     freq = np.logspace(1, 9, 801)
     good = poles(freq, 1000, 1e4, 80e6)

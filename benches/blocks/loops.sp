@@ -19,7 +19,8 @@ VIN    in_src   0        {vout}
 * ---------------------------------------------------------------------------
 * Copies
 * ---------------------------------------------------------------------------
-* y: global loop held open at AC (inn_ota fed from OUT through 1 MOhm, held by 1 F), AC
+* y: global loop held open at AC (inn_ota fed from a buffered copy of OUT
+*    through 1 kOhm, held by 1 F), AC
 *    current into OUT with no load capacitor: the stage admittance
 * l, m: global loop open, local loop broken at the gate of MPCS, voltage and
 *    current injection
@@ -38,7 +39,8 @@ RCLSY  en_src   clsy     1k
 RPREY  off_src  prey     1k
 XY     AVDD 0 iny OUTY iby enby enay prey clsy inny inpy gy gy
 +      s1y s1ny s2y s2ny s1y s1ny s2y s2ny olibuf_open
-RSY    OUTY     inny     1e6
+ESY   souty  0        OUTY  0  1
+RSY    souty  inny     1k
 CSY    inny     0        1
 ILY    OUTY     0        0
 IACY   0        OUTY     DC 0 AC 1
@@ -51,7 +53,8 @@ RCLSL  en_src   clsl     1k
 RPREL  off_src  prel     1k
 XL     AVDD 0 inl OUTL ibl enbl enal prel clsl innl inpl xl yl
 +      s1l s1nl s2l s2nl s1l s1nl s2l s2nl olibuf_open
-RSL    OUTL     innl     1e6
+ESL   soutl  0        OUTL  0  1
+RSL    soutl  innl     1k
 CSL    innl     0        1
 VZL    xl       yl       DC 0 AC 1
 ILL    OUTL     0        0
@@ -65,7 +68,8 @@ RCLSM  en_src   clsm     1k
 RPREM  off_src  prem     1k
 XM     AVDD 0 inm OUTM ibm enbm enam prem clsm innm inpm xm ym
 +      s1m s1nm s2m s2nm s1m s1nm s2m s2nm olibuf_open
-RSM    OUTM     innm     1e6
+ESM   soutm  0        OUTM  0  1
+RSM    soutm  innm     1k
 CSM    innm     0        1
 VZM    xm       ym       DC 0 AC 0
 IZM    0        xm       DC 0 AC 1
@@ -131,7 +135,8 @@ RCLSA  en_src   clsa     1k
 RPREA  off_src  prea     1k
 XA     AVDD 0 ina OUTA iba enba enaa prea clsa inna inpa ga ga
 +      s1a s1na s2a s2na s1a s1na s2a s2na olibuf_open
-RSA    OUTA     inna     1e6
+ESA   souta  0        OUTA  0  1
+RSA    souta  inna     1k
 CSA    inna     0        1
 ILA    OUTA     0        0
 CLA    OUTA     0        50p

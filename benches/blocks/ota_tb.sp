@@ -1,156 +1,176 @@
 * ---------------------------------------------------------------------------
-* ota_tb.sp  olibuf_ota loop gain, constant gm, offset and current
+* ota_tb.sp  olibuf_ota gm, current, lag and power-down
 * ---------------------------------------------------------------------------
-
-* ---------------------------------------------------------------------------
-* Corner (edit these three lines for another corner)
-* ---------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-
-.include ../../cells/olibuf_ota.spice
 
 * ---------------------------------------------------------------------------
 * Supplies, enables and bias references
 * ---------------------------------------------------------------------------
-* iotan comes from its own supply so that only the OTA draws from AVDD.
-Vdd    AVDD  0 {vdd}
-Vsup   vsup  0 {vdd}
-Vena   ena   0 {vdd}
-Venan  ena_n 0 0
-Iotap  iotap 0 10u
-Iotan  vsup  iotan 10u
-Vinp   INP   0 0.9
+* iotan comes from its own supply, so that AVDD carries only the OTA's
+* current (XMPR's 10 uA included).
 
-X1 AVDD 0 INP INN GN GP iotap iotan ena ena_n olibuf_ota
+VDD    AVDD     0        {vdd}
+VSUP   vsup     0        {vdd}
+VENA   ena      0        {vdd}
+VENAN  ena_n    0        0
+IOTAP  iotap    0        10u
+IOTAN  vsup     iotan    10u
+VINP   INP      0        DC 0.9 AC 1
+ITEST  0        X        DC 0 AC 0
+
+XDUT   AVDD 0 INP INN GN X GP iotap iotan ena ena_n olibuf_ota
 
 * ---------------------------------------------------------------------------
-* Output-stage harness
+* Representative load on X
 * ---------------------------------------------------------------------------
-* Diode sizes of the stack; the output stage's own sizes can be set here.
-.param mnd_w=2 mnd_l=0.5 mpd_w=6 mpd_l=0.5
-XMND   GN GN X X sky130_fd_pr__nfet_01v8_lvt w={mnd_w} l={mnd_l} ad={0.29*mnd_w} as={0.29*mnd_w} pd={2*mnd_w+0.58} ps={2*mnd_w+0.58}
-XMPD   GP GP X X sky130_fd_pr__pfet_01v8     w={mpd_w} l={mpd_l} ad={0.29*mpd_w} as={0.29*mpd_w} pd={2*mpd_w+0.58} ps={2*mpd_w+0.58}
-CGN    GN 0 100f
-CGP    GP 0 100f
+* The bias diodes and their bypass capacitors at the output stage's sizes,
+* with the wells on an ideal copy of X in place of OUT. CGATE is what the
+* follower gates present at X through OUT from 1 MHz to 10 MHz in the closed
+* buffer at tt. The negative conductance that the local loop shows at X
+* from 20 MHz to 100 MHz is not modelled.
 
-* SW1 shorts MND and SW2 shorts MPD. With MPD near 1.1 V of Vsg at 10 uA
-* the whole stack does not fit between the rails for X from about 0.9 V to
-* 1.25 V at tt, so the harness always runs with one of the two closed.
-Rsw1   GN X 1e12
-Rsw2   X GP 1
+XMND   GN       GN       X      xwell  sky130_fd_pr__nfet_01v8_lvt W=200 L=0.35 nf=8
++      ad=58 as=58 pd=404.6 ps=404.6
+XMPD   GP       GP       X      xwell  sky130_fd_pr__pfet_01v8     W=200 L=0.15 nf=8
++      ad=58 as=58 pd=404.6 ps=404.6
+EWELL  xwell    0        X      0      1
+XCDN   GN       X        sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCDP   X        GP       sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+CGATE  X        0        0.8p
+CWX    X        0        15f
+
+* SW1 shorts MND above the upper hand-off and SW2 shorts MPD below the
+* lower one, as the detectors do.
+RSW1   GN       X        1e12
+RSW2   X        GP       1e12
 
 * ---------------------------------------------------------------------------
 * Loop break at INN
 * ---------------------------------------------------------------------------
-* Cx stands in for the INN gate load that X carries in the closed loop.
-* It is set from the measured input capacitance before each loop-gain run.
-Lbreak X   INN   1e6
-Cbreak INN inac  1
-Vac    inac 0    dc 0 ac 1
-Cx     X   0     0.5p
+
+LBRK   X        INN      1e6
+CBRK   INN      0        1
 
 .control
 set num_threads=1
-set noaskquit
-save all @m.x1.xmp2.msky130_fd_pr__pfet_01v8[gm] @m.x1.xmn2.msky130_fd_pr__nfet_01v8_lvt[gm]
+save all @m.xdut.xmp2.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xmn2.msky130_fd_pr__nfet_01v8_lvt[gm]
 
 * ---------------------------------------------------------------------------
-* Range sweep, both switches closed
+* Input range in three segments
 * ---------------------------------------------------------------------------
+* gm_in is the gm of the INP-side device of each pair, the transconductance
+* that the summing stage hands to o1.
+
 op
 let top_level = v(AVDD) - 0.3
 set top = "$&top_level"
 set supply = "$&v(AVDD)"
-alter Rsw1 = 1
-alter Rsw2 = 1
-dc Vinp 0.3 $top 0.025
-* gm_in is the gm of the INP-side device of each pair.
-let gm_in = @m.x1.xmp2.msky130_fd_pr__pfet_01v8[gm] + @m.x1.xmn2.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gm_ratio = vecmax(gm_in)/vecmin(gm_in)
-let gm_max_us = vecmax(gm_in)*1e6
-let gm_min_us = vecmin(gm_in)*1e6
-let offset_mv = (v(X) - v(INP))*1000
-let offset_max_mv = vecmax(abs(offset_mv))
-let iavdd_ua = -i(Vdd)*1e6
-let iavdd_max_ua = vecmax(iavdd_ua)
-echo "range: gm_in $&gm_min_us to $&gm_max_us uS, max/min $&gm_ratio"
-echo "range: max |X-INP| $&offset_max_mv mV, max AVDD current $&iavdd_max_ua uA"
+
+* Each analysis opens a plot of its own, so the figures of a segment are
+* carried to the next as shell variables.
+set gm_min = 1
+set gm_max = 0
+set iq_max = 0
+foreach segment 1 2 3
+  if $segment = 1
+    alter RSW2 = 1
+    dc VINP 0.3 0.55 0.05
+  end
+  if $segment = 2
+    dc VINP 0.6 1.0 0.05
+  end
+  if $segment = 3
+    alter RSW1 = 1
+    dc VINP 1.05 $top 0.05
+  end
+  let gm_in = @m.xdut.xmp2.msky130_fd_pr__pfet_01v8[gm] + @m.xdut.xmn2.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let current = -i(VDD)
+  let low = vecmin(gm_in)
+  let high = vecmax(gm_in)
+  let peak = vecmax(current)
+  let low = (low + $gm_min - abs(low - $gm_min)) / 2
+  let high = (high + $gm_max + abs(high - $gm_max)) / 2
+  let peak = (peak + $iq_max + abs(peak - $iq_max)) / 2
+  set gm_min = "$&low"
+  set gm_max = "$&high"
+  set iq_max = "$&peak"
+  alter RSW1 = 1e12
+  alter RSW2 = 1e12
+end
+
+let gm_min_us = $gm_min * 1e6
+let gm_max_us = $gm_max * 1e6
+let gm_ratio = gm_max_us / gm_min_us
+let iq_ua = $iq_max * 1e6
+echo "gm_min_us = $&gm_min_us"
+echo "gm_max_us = $&gm_max_us"
+echo "gm_ratio = $&gm_ratio"
+echo "iq_ua = $&iq_ua"
 
 * ---------------------------------------------------------------------------
-* Loop gain at each input level
+* Gain, lag and X impedance at the stability levels
 * ---------------------------------------------------------------------------
-* Below 0.8 V the harness runs with SW2 closed (MPD shorted), above with
-* SW1 closed, as the output stage does on either side of its hand-off.
-foreach level 0.3 0.6 0.75 0.9 $top
-  alter Vinp dc = $level
-  if $level < 0.8
-    alter Rsw1 = 1e12
-    alter Rsw2 = 1
-    set mode = sw2
-  else
-    alter Rsw1 = 1
-    alter Rsw2 = 1e12
-    set mode = sw1
+* ugf is where X/INP falls through unity, close to the global crossover
+* because the stage from X to OUT has a gain near 1 there. zx is the
+* largest |Z(X)| from 30 MHz to 200 MHz with INN held.
+
+foreach level 300 700 900 1300
+  let vin = $level / 1000
+  alter VINP dc = $&vin
+  if $level < 600
+    alter RSW2 = 1
+  end
+  if $level > 1000
+    alter RSW1 = 1
   end
 
-  ac dec 20 10 1e9
-  let cin = abs(imag(i(Vac)))/(2*pi*frequency)
-  meas ac cin_f find cin at=1e6
-  let cin_pf = cin_f*1e12
-  set cin_pf = "$&cin_pf"
-  alter Cx = $&cin_f
-
   op
-  set bias = "X $&v(X) GN $&v(GN) GP $&v(GP)"
-  let iq = -i(Vdd)*1e6
-  set iq = "$&iq"
+  let iq_level = -i(VDD) * 1e6
+  let gm_level = (@m.xdut.xmp2.msky130_fd_pr__pfet_01v8[gm] + @m.xdut.xmn2.msky130_fd_pr__nfet_01v8_lvt[gm]) * 1e6
+  echo "iq_{$level}mv_ua = $&iq_level"
+  echo "gm_{$level}mv_us = $&gm_level"
 
-  ac dec 20 10 1e9
-  let loop = -v(X)/v(INN)
-  let loop_db = db(loop)
-  let loop_ph = 180/pi*cph(loop)
-  let extra = loop/(1+j(frequency/75e6))
-  let extra_db = db(extra)
-  let extra_ph = 180/pi*cph(extra)
-  meas ac gain_db find loop_db at=10
-  meas ac ugf when loop_db=0
-  meas ac phase find loop_ph at=ugf
-  * The global loop bypasses X: its estimate takes GN and one output-stage
-  * pole at 75 MHz.
-  let global = -v(GN)/v(INN)/(1+j(frequency/75e6))
-  let global_db = db(global)
-  let global_ph = 180/pi*cph(global)
-  meas ac ugf_x when extra_db=0
-  meas ac phase_x find extra_ph at=ugf_x
-  meas ac ugf_g when global_db=0
-  meas ac gain_2mhz find global_db at=2e6
-  meas ac phase_g find global_ph at=ugf_g
-  let pm = 180 + phase
-  let pm_x = 180 + phase_x
-  let ugf_mhz = ugf/1e6
-  let ugfx_mhz = ugf_x/1e6
-  let pm_g = 180 + phase_g
-  let ugfg_mhz = ugf_g/1e6
-  echo "INP $level ($mode): $bias, AVDD $iq uA, INN load $cin_pf pF"
-  echo "INP $level ($mode): gain $&gain_db dB, UGF $&ugf_mhz MHz, PM $&pm deg; with 75 MHz pole UGF $&ugfx_mhz MHz, PM $&pm_x deg"
-  echo "INP $level ($mode): global estimate from GN with 75 MHz pole UGF $&ugfg_mhz MHz, PM $&pm_g deg, gain at 2 MHz $&gain_2mhz dB"
+  ac dec 40 100k 1g
+  let gain_db = db(v(X))
+  let phase_deg = 180 / pi * cph(v(X))
+  meas ac ugf when gain_db=0 fall=1
+  meas ac phase_at_ugf find phase_deg at=ugf
+  meas ac phase_at_10m find phase_deg at=10e6
+  let ugf_mhz = ugf / 1e6
+  let lag_deg = -phase_at_ugf
+  let lag_10m_deg = -phase_at_10m
+  echo "ugf_{$level}mv_mhz = $&ugf_mhz"
+  echo "lag_{$level}mv_deg = $&lag_deg"
+  echo "lag_10m_{$level}mv_deg = $&lag_10m_deg"
+
+  alter @VINP[acmag] = 0
+  alter @ITEST[acmag] = 1
+  ac dec 40 10meg 1g
+  let zx = vm(X)
+  meas ac zx_peak max zx from=30e6 to=200e6
+  echo "zx_{$level}mv_ohm = $&zx_peak"
+  alter @ITEST[acmag] = 0
+  alter @VINP[acmag] = 1
+
+  alter RSW1 = 1e12
+  alter RSW2 = 1e12
 end
 
 * ---------------------------------------------------------------------------
 * Power-down
 * ---------------------------------------------------------------------------
-alter Vena dc = 0
-alter Venan dc = $supply
-alter Iotap dc = 0
-alter Iotan dc = 0
+* The bias lines are cut as the bias block cuts them, and GN and GP are held
+* on X as the output stage holds them on OUT.
+
+alter VENA dc = 0
+alter VENAN dc = $supply
+alter IOTAP dc = 0
+alter IOTAN dc = 0
+alter RSW1 = 1
+alter RSW2 = 1
 tran 10n 2u
-meas tran ipd_a avg i(Vdd) from=1u to=2u
-meas tran gn_v avg v(GN) from=1u to=2u
-meas tran gp_v avg v(GP) from=1u to=2u
-let ipd_na = -ipd_a*1e9
-echo "ena low: AVDD $&ipd_na nA, GN $&gn_v V, GP $&gp_v V"
+meas tran ipd_a avg i(VDD) from=1u to=2u
+let ipd_na = -ipd_a * 1e9
+echo "ipd_na = $&ipd_na"
 .endc
 
 .end

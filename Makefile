@@ -6,6 +6,7 @@ SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 CONFIG  := signoff/olibuf.toml
+CONFIGS := signoff/olibuf.toml signoff/olibuf_crossed.toml signoff/olibuf_drawn.toml
 CORNER  ?= tt
 SIM     := signoff sim $(CONFIG)
 PYTHON  ?= python3
@@ -20,7 +21,7 @@ SIMCONFIG = $(if $(filter $(CORNER),$(CROSSED)),signoff/olibuf_crossed.toml,$(CO
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all run test rtl gmid $(BENCHES) $(BLOCKS) kicks pd_pulse overrange vout-sweep mismatch crossed-blocks clean
+.PHONY: all run test deps-run deps-test rtl gmid $(BENCHES) $(BLOCKS) kicks pd_pulse overrange vout-sweep mismatch crossed-blocks clean
 
 all: rtl
 
@@ -61,7 +62,16 @@ layout-png: $(GDS)
 # Main job: the whole buffer waking up and following IN at typical
 # ---------------------------------------------------------------------------
 
-run: rtl
+# each command installs the Python packages that it uses
+PIP := $(PYTHON) -m pip install -q --disable-pip-version-check
+
+deps-run:
+	$(PIP) numpy matplotlib
+
+deps-test:
+	$(PIP) pytest numpy
+
+run: deps-run rtl layout
 	$(SIM) function --corner tt
 	$(PYTHON) scripts/plot_function.py build/signoff/olibuf.sim.function/spec/function/tt/function.dat build/function_tt.png
 
@@ -69,17 +79,17 @@ run: rtl
 # Tests: unit tests, then the whole sign-off run
 # ---------------------------------------------------------------------------
 
-test: rtl
+# Every configuration runs, and the target fails if any of them failed.
+test: deps-test rtl layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
-	@echo "---- signoff/pending ----"
-	@cat signoff/pending
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	  echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 # ---------------------------------------------------------------------------
 # One bench or block testbench at one corner (make ac CORNER=sf_cold)
 # ---------------------------------------------------------------------------
 
-$(BENCHES) $(BLOCKS): rtl
+$(BENCHES) $(BLOCKS): rtl layout
 	signoff sim $(SIMCONFIG) $@ --corner $(CORNER)
 
 # ---------------------------------------------------------------------------
@@ -88,17 +98,17 @@ $(BENCHES) $(BLOCKS): rtl
 
 VOUT_STEPS := $(shell seq -s, 0.30 0.05 1.50)
 
-kicks pd_pulse overrange: rtl
+kicks pd_pulse overrange: rtl layout
 	mkdir -p records
 	$(SIM) $@ --corner $(CORNER) | tee records/$@_$(CORNER).txt
 
-vout-sweep: rtl
+vout-sweep: rtl layout
 	mkdir -p records
 	$(SIM) stability --corner $(CORNER) --at vout=$(VOUT_STEPS) | tee records/vout_sweep_$(CORNER).txt
 
 # mismatch, 10 fixed-seed samples: hand-off and offset at the crossed cold
 # corners, wake-up at ss_cold and tt
-mismatch: rtl
+mismatch: rtl layout
 	mkdir -p records
 	signoff sim signoff/olibuf_crossed.toml handoff offset --corner sf_cold,fs_cold --samples 10 \
 	  --out build/signoff/mismatch_crossed | tee records/mismatch_crossed.txt
@@ -106,7 +116,7 @@ mismatch: rtl
 	  --out build/signoff/mismatch_wakeup | tee records/mismatch_wakeup.txt
 
 # every block testbench once at each crossed corner
-crossed-blocks: rtl
+crossed-blocks: rtl layout
 	mkdir -p records
 	signoff sim signoff/olibuf_crossed.toml $(BLOCKS) --corner $(subst $(space),$(comma),$(CROSSED)) \
 	  --at vout=0.9 --out build/signoff/crossed_blocks | tee records/crossed_blocks.txt

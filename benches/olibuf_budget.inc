@@ -31,6 +31,10 @@ Xpre   AVDD_pre AVSS X OUT INN pch pch_n cls cls_n
 * ---------------------------------------------------------------------------
 * Estimated wire loads
 * ---------------------------------------------------------------------------
+* The drawn blocks (outstage, pass and detectors) bring their own wiring in
+* their extracted netlists, and the lines that join two of them (G and the
+* SW lines) are abutments, so only nets that reach an undrawn block are
+* loaded here.
 * Routing estimate at about 0.1 fF/um on metal 2 and 3 for a macro of about
 * 300 um a side: signal lines of 100 to 200 um, OUT and AVDD straps of 300 um.
 
@@ -40,11 +44,6 @@ Cw_inn    INN    AVSS  15f
 Cw_gn     GN     AVSS  10f
 Cw_gp     GP     AVSS  10f
 Cw_x      X      AVSS  15f
-Cw_g      G      AVSS  20f
-Cw_sw1    sw1    AVSS  10f
-Cw_sw1n   sw1_n  AVSS  10f
-Cw_sw2    sw2    AVSS  10f
-Cw_sw2n   sw2_n  AVSS  10f
 Cw_enb    enb    AVSS  15f
 Cw_enbn   enb_n  AVSS  15f
 Cw_ena    ena    AVSS  20f

@@ -34,6 +34,10 @@ Xpre   AVDD AVSS X OUT inn_pre pch pch_n cls cls_n
 * ---------------------------------------------------------------------------
 * Estimated wire loads
 * ---------------------------------------------------------------------------
+* The drawn blocks (outstage, pass and detectors) bring their own wiring in
+* their extracted netlists, and the lines that join two of them (G and the
+* SW lines) are abutments, so only nets that reach an undrawn block are
+* loaded here.
 
 Cw_in     IN       AVSS  20f
 Cw_out    OUT      AVSS  40f
@@ -41,11 +45,6 @@ Cw_inn    inn_pre  AVSS  15f
 Cw_gn     GN       AVSS  10f
 Cw_gp     GP       AVSS  10f
 Cw_x      X        AVSS  15f
-Cw_g      g_drive  AVSS  20f
-Cw_sw1    dsw1     AVSS  10f
-Cw_sw1n   dsw1_n   AVSS  10f
-Cw_sw2    dsw2     AVSS  10f
-Cw_sw2n   dsw2_n   AVSS  10f
 Cw_enb    enb      AVSS  15f
 Cw_enbn   enb_n    AVSS  15f
 Cw_ena    ena      AVSS  20f

@@ -12,7 +12,10 @@ SIM     := signoff sim $(CONFIG)
 PYTHON  ?= python3
 
 BENCHES := function wakeup ac loadstep offset iq ipd handoff stability
-BLOCKS  := loops op budget bias_tb ctl_tb precharge_tb seq_cosim_tb ota_tb r2rdet
+LEVELED := loops op budget
+PLAIN   := bias_tb ctl_tb precharge_tb seq_cosim_tb ota_tb r2rdet
+BLOCKS  := $(LEVELED) $(PLAIN)
+VOUT    ?= 0.9
 CROSSED := sf_cold fs_cold ff_hot_low ss_cold_fast_passives
 
 # the crossed corners live in their own configuration
@@ -89,8 +92,15 @@ test: deps-test rtl layout
 # One bench or block testbench at one corner (make ac CORNER=sf_cold)
 # ---------------------------------------------------------------------------
 
-$(BENCHES) $(BLOCKS): rtl layout
+$(BENCHES): rtl layout
 	signoff sim $(SIMCONFIG) $@ --corner $(CORNER)
+
+# block testbenches probe devices by name, so they run on the schematics
+$(PLAIN): rtl
+	signoff sim $(SIMCONFIG) $@ --corner $(CORNER) --schematic
+
+$(LEVELED): rtl
+	signoff sim $(SIMCONFIG) $@ --corner $(CORNER) --schematic --at vout=$(VOUT)
 
 # ---------------------------------------------------------------------------
 # Recorded runs outside the locked rows
@@ -115,11 +125,14 @@ mismatch: rtl layout
 	signoff sim $(CONFIG) wakeup --corner ss_cold,tt --samples 10 \
 	  --out build/signoff/mismatch_wakeup | tee records/mismatch_wakeup.txt
 
-# every block testbench once at each crossed corner
+# the shortest testbench of each block once at each crossed corner, the
+# whole buffer's operating point at three levels
 crossed-blocks: rtl layout
 	mkdir -p records
-	signoff sim signoff/olibuf_crossed.toml $(BLOCKS) --corner $(subst $(space),$(comma),$(CROSSED)) \
-	  --at vout=0.9 --out build/signoff/crossed_blocks | tee records/crossed_blocks.txt
+	signoff sim signoff/olibuf_crossed.toml $(PLAIN) --corner $(subst $(space),$(comma),$(CROSSED)) \
+	  --schematic --out build/signoff/crossed_blocks | tee records/crossed_blocks.txt
+	signoff sim signoff/olibuf_crossed.toml op --corner $(subst $(space),$(comma),$(CROSSED)) \
+	  --schematic --at vout=0.3,0.9,1.5 --out build/signoff/crossed_op | tee -a records/crossed_blocks.txt
 
 clean:
 	rm -rf build

@@ -36,7 +36,12 @@ was raised to 1:32 and a series res_high_po and cap_mim_m3_1 (0.77 kOhm,
 
 The follower gates are fed through the 1/gm of MND and MPD, so OUT pulls them
 along through Cgs and the local loop lost 30 deg to 40 deg. A 2 pF
-cap_mim_m3_1 from GN and from GP to AVSS holds them.
+cap_mim_m3_1 from GN and from GP to AVSS held them, but it put a pole of
+9 MHz to 11 MHz into the global path (GP fed through the 5 kOhm of a 10 uA
+diode), and the global loop kept 4 deg at tt, 1.3 V, 1 mA. The hold
+capacitors were replaced by a 5 pF cap_mim_m3_1 across each bias diode (GN
+to X and X to GP), so that GN, X and GP move together above a few
+megahertz and the OTA's output holds the gates (section 2.11).
 
 2.4 OUT step at the hand-off
 ----------------------------
@@ -69,9 +74,15 @@ the local loop is slow.
 2.7 Replica error in precharge (open)
 -------------------------------------
 
-At the end of PRE, OUT sits 42 mV below IN in the wakeup bench at tt (limit
-8 mV). The short MPSF (L 0.15 um) sees 0.9 V to 1.5 V across it while MPD sees
-only its own Vsg, and drain-voltage sensitivity moves its current.
+At the end of PRE, OUT sat 42 mV below IN in the wakeup bench at tt (target
+8 mV) with the first stage. The replica error, X - OUT at IN 1.2 V and 1 mA,
+is set by MPSF against MPD. MPSF sees 0.9 V to 1.0 V from source to drain
+and MPD only its own Vsg, and at L = 0.15 um the drain-induced barrier
+lowering moves their Vsg apart. With the reworked stage the op block
+testbench gave 29 mV at tt, 6 mV at ss_cold, 24 mV at ss_hot, 34 mV at
+ff_cold and 33 mV at ff_hot, with OUT below X. A ratio change moves every
+corner alike and cannot close a spread of 28 mV. A longer MPSF, or a cascode
+that holds its drain near GP, would remove it.
 
 2.8 Limit cycle at IN 0.3 V and no load (open)
 -----------------------------------------------
@@ -91,6 +102,34 @@ densities, so MPSF reaches down only to 1.04 V at ss_cold, above the 0.90 V
 reach of MNSF (block testbench). No threshold can then lie inside an overlap.
 The plan's reach budget assumed about 0.6 V of Vsg for MPSF. The same gap
 appears at the crossed corners sf and fs at -40 C and 1.62 V.
+
+2.10 Fold source cut off by a load step
+---------------------------------------
+
+A load step of 1 mA took MNSF from 122 uA to 245 uA in the load-step bench
+at tt, more than its fold source could give, so MP1 cut off and the local
+loop opened for the length of the edge. The standing fold
+currents are now 100 uA (XMFN0, 13 units) and 120 uA (XMFP0, 12 units), and
+the load step at tt fell to 43.7 mV at 0.5 V and 43.0 mV at 1.2 V (47.1 mV
+and 50.5 mV at ss_hot), schematic.
+
+2.11 Gate poles in the global path
+----------------------------------
+
+With the hold capacitors of section 2.3 the follower gates had a pole in the
+global loop, and without them the gate rode on Cgg to OUT through the 1 kOhm
+to 1.5 kOhm of its diode at 2 mA, a pole of 41 MHz to 61 MHz under the
+local crossover. The 5 pF bypass across each bias diode removes both, and
+the diode current is 20 uA (MNSF:MND and MPSF:MPD of 6:1 in 25 um fingers).
+
+2.12 Supply rejection of the second stage
+-----------------------------------------
+
+The PMOS second stage of the OTA had its Miller capacitor from GN to a
+gate referred to AVDD, so the first stage followed AVDD and psrr_1mhz was
+20.0 dB to 23.6 dB, close to f/f_c. The second stage is now an NMOS device
+on X referred to AVSS, with a current source into GN and out of GP. The ac
+bench at tt gives 47.5 dB to 51.4 dB with the drawn blocks extracted.
 
 3 OTA and bias
 ==============
@@ -118,6 +157,20 @@ capacitance. A 10 kOhm nulling resistor left a high-frequency gain floor of
 gm1 (Rz - 1/gm2) above unity once X left the loop (36 deg at ff_cold), so Rz
 is about 7.9 kOhm. A bottom mirror at L = 8 um put a pole near 29 MHz and is
 now W = 6 um, L = 4 um.
+
+3.4 OTA second stage
+--------------------
+
+The NMOS second stage runs at 150 uA (XMN9 W = 200 um, L = 0.35 um, gm about
+3.2 mS). With a 10 uA fold the NMOS input pair left the cascodes 4 uA, and
+the mirrored half of the signal lagged 24 deg at 10 MHz through the fold
+and mirror nodes, so the fold sources carry about 18 uA. The nulling
+resistor is about 2 kOhm, well above 1/gm2, so that its left-half-plane zero
+near 45 MHz gives back about 10 deg of that lag at the global crossover. A
+7.2 pF hold on X raised the local margin at 2 mA from 41 deg (3 pF) to
+50 deg in the loop testbench, for 3 deg more OTA lag. The tail steering of
+5/9 let the global crossover fall 10% to 17% from the PMOS to the NMOS side
+of the range, so it is 6/10.
 
 4 Detectors, switches and logic
 ===============================
@@ -165,6 +218,34 @@ PMOS that is off in power-down has L = 0.25 um or more.
 - Without a timescale the module's outputs never change.
 - A missing .vvp leaves the outputs low after one message, so each run compiles
   its own copy from the RTL before its analysis.
+
+4.6 Inverter-threshold detectors
+--------------------------------
+
+Current-starved inverters with replica-derived trip points were tried first
+for SW1 and SW2. An inverter's trip point follows the kit's NMOS and PMOS
+thresholds against each other, not the followers' reach, and at 0 mA the
+hand-off bench read margins of -31 mV at ss_cold and -95 mV at sf_cold
+(crossed corner). The detectors are differential pairs that compare IN with
+two reach replicas instead (olibuf_r2rdet), and their thresholds follow
+both reaches at every corner.
+
+4.7 Both followers off at the hand-off
+--------------------------------------
+
+With both switches driven at once from the detectors, both followers were
+off together for about 200 ns while the released gate slewed by a Vgs, and
+OUT jumped by 0.2 V at ss_cold and 2 mA. An interlock now switches each
+follower off only about 300 ns after the other has been enabled.
+
+4.8 Replica size
+----------------
+
+Each reach replica is one finger of its follower (3.75 um2 for MPSF, 8.75
+um2 for MNSF) at the follower's own current density near 0.09 uA/um,
+below the 40 um2 of the plan's hand-off budget. At the same density and
+length a 40 um2 replica would draw 10 to 20 times the 1.25 uA feed. The
+mismatch of the thresholds is recorded by ``make mismatch``.
 
 5 Benches
 =========
@@ -223,3 +304,46 @@ The search for the next PD edge in the pd_pulse figures found the same edge
 again, because it skipped only points up to the last edge and not the
 interval that held it, and spun without end. The search now starts past the
 interval of the last edge and is bounded to ten edges.
+
+5.7 Two copies in one stability deck
+------------------------------------
+
+The stability bench first held two copies of the buffer in one netlist, one
+for each loop. Near a hand-off level the operating point of the pair did not
+converge, because each copy's detectors have hysteresis, and the run fell to
+a transient operating point. Each loop now has its own deck and run. In the
+local-loop deck the OTA's inverting input was held at AC by 1 kOhm and 1 F
+from a copy of OUT, and the transient operating point left that node at
+0 V, so the local margins read 103 deg at the wrong operating point. The
+hold is now 10 Ohm and 1 uF, which settles inside the 200 us of transient
+operating point that the deck asks for.
+
+5.8 Offset staircase dwell
+--------------------------
+
+With 0.3 us on each of 49 levels the offset bench read the error before the
+hand-off had settled near the top of the range. The staircase has 33 levels
+of 0.45 us each, and the offset row at tt read 6.43 mV (3 sigma of 30
+samples, schematic) afterwards.
+
+5.9 Inductive hold in the loop testbench
+----------------------------------------
+
+The loop testbench held its open-loop copies through a 1 MH inductor. The
+gate leakage of the OTA's input pair through that path left a false
+operating point, and the copies are now held through a resistor and a 1 F
+capacitor from a buffered copy of OUT.
+
+5.10 Hand-off ramps and the run limit
+-------------------------------------
+
+At the corners where the buffer rings near the hand-off, the ramps of the
+hand-off bench ran past the 5-minute limit, and the ramps are now 20 mV/us.
+
+5.11 Device probes on extracted blocks
+--------------------------------------
+
+Extraction renumbers the devices of the drawn blocks, so a probe such as
+the follower current by device name has no value there. The hand-off bench
+prints the follower gate drives from the stage's ports instead, and the
+block testbenches, which probe devices by name, run on the schematics.

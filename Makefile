@@ -49,7 +49,7 @@ PDK_ROOT ?= /opt/pdk
 DRAWN    := olibuf_pass olibuf_outstage olibuf_r2rdet
 GDS      := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png pex
 
 layout: $(GDS)
 
@@ -57,6 +57,17 @@ $(GDS) &: layout/olibuf_layout.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	    layout/olibuf_layout.tcl </dev/null
+
+# Magic's extraction through the sign-off tool, then one device a group of
+# parallel fingers
+PEX := $(DRAWN:%=build/pex/%.spice)
+
+pex: $(PEX)
+
+$(PEX) &: $(GDS) cells/olibuf_pass.spice cells/olibuf_outstage.spice cells/olibuf_r2rdet.spice layout/merge_fingers.py
+	mkdir -p build/pex
+	signoff extract signoff/olibuf_drawn.toml $(DRAWN) -D pass_pex= -D outstage_pex= -D r2rdet_pex=
+	for cell in $(DRAWN); do $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/pex/$$cell.spice; done
 
 layout-png: $(GDS)
 	klayout -zz -r layout/olibuf_png.py -rd cells="$(DRAWN)"
@@ -74,7 +85,7 @@ deps-run:
 deps-test:
 	$(PIP) pytest numpy
 
-run: deps-run rtl layout
+run: deps-run rtl pex
 	$(SIM) function --corner tt
 	$(PYTHON) scripts/plot_function.py build/signoff/olibuf.sim.function/spec/function/tt/function.dat build/function_tt.png
 
@@ -83,7 +94,7 @@ run: deps-run rtl layout
 # ---------------------------------------------------------------------------
 
 # Every configuration runs, and the target fails if any of them failed.
-test: deps-test rtl layout
+test: deps-test rtl pex
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	  echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
@@ -92,7 +103,7 @@ test: deps-test rtl layout
 # One bench or block testbench at one corner (make ac CORNER=sf_cold)
 # ---------------------------------------------------------------------------
 
-$(BENCHES): rtl layout
+$(BENCHES): rtl pex
 	signoff sim $(SIMCONFIG) $@ --corner $(CORNER)
 
 # block testbenches probe devices by name, so they run on the schematics
@@ -108,17 +119,17 @@ $(LEVELED): rtl
 
 VOUT_STEPS := $(shell seq -s, 0.30 0.05 1.50)
 
-kicks pd_pulse overrange: rtl layout
+kicks pd_pulse overrange: rtl pex
 	mkdir -p records
 	$(SIM) $@ --corner $(CORNER) | tee records/$@_$(CORNER).txt
 
-vout-sweep: rtl layout
+vout-sweep: rtl pex
 	mkdir -p records
 	$(SIM) stability --corner $(CORNER) --at vout=$(VOUT_STEPS) | tee records/vout_sweep_$(CORNER).txt
 
 # mismatch, 10 fixed-seed samples: hand-off and offset at the crossed cold
 # corners, wake-up at ss_cold and tt
-mismatch: rtl layout
+mismatch: rtl pex
 	mkdir -p records
 	signoff sim signoff/olibuf_crossed.toml handoff offset --corner sf_cold,fs_cold --samples 10 \
 	  --out build/signoff/mismatch_crossed | tee records/mismatch_crossed.txt
@@ -127,7 +138,7 @@ mismatch: rtl layout
 
 # the shortest testbench of each block once at each crossed corner, the
 # whole buffer's operating point at three levels
-crossed-blocks: rtl layout
+crossed-blocks: rtl pex
 	mkdir -p records
 	signoff sim signoff/olibuf_crossed.toml $(PLAIN) --corner $(subst $(space),$(comma),$(CROSSED)) \
 	  --schematic --out build/signoff/crossed_blocks | tee records/crossed_blocks.txt

@@ -38,7 +38,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save IN OUT READY EN_BIAS EN_AMP PRE CLOSE
-tran 1n 9u
+tran 1n 9u 0 5n
 wrdata function.dat v(IN) v(OUT) v(READY) v(EN_BIAS) v(EN_AMP) v(PRE) v(CLOSE)
 .endc
 

@@ -25,8 +25,9 @@ RPRE   off_src  PRE      1k
 * ---------------------------------------------------------------------------
 * Input ramps
 * ---------------------------------------------------------------------------
-* One run a load. First both followers are held on while IN rises from
-* 0.3 V to AVDD-0.3 V and falls back at 0.2 V/us, which gives each reach.
+* One run a load, at 0 and 2 mA, the loads that bound each reach. First
+* both followers are held on while IN rises from 0.3 V to AVDD-0.3 V and
+* falls back at 0.2 V/us, which gives each reach.
 * Then the detectors take over and IN makes the same trip, at 20 mV/us from
 * 0.5 V to 1.05 V, where every corner puts its thresholds, and at 0.1 V/us
 * outside. The detectors run on a fraction of a microampere and lag a ramp
@@ -87,12 +88,12 @@ save IN OUT AVDD mode d1 d2 xd.gn xd.gp
 save @m.xd.xota.xmp9.msky130_fd_pr__pfet_01v8[vdsat] @m.xd.xota.xmn8.msky130_fd_pr__nfet_01v8[vdsat]
 
 * ---------------------------------------------------------------------------
-* Held and built ramps at 0, 1 and 2 mA
+* Held and built ramps at 0 and 2 mA
 * ---------------------------------------------------------------------------
 * The reach of MNSF ends where GN comes within the saturation voltage of its
 * source XMP9 of AVDD, that of MPSF where GP comes within the saturation
 * voltage of its sink XMN8 of AVSS.
-foreach ma 0 1 2
+foreach ma 0 2
   let iload = $ma * 1e-3
   alter ILD dc = $&iload
   tran 20n $&tstop

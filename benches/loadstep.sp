@@ -38,7 +38,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save OUT
-tran 0.5n 5u
+tran 0.5n 5u 0 5n
 wrdata loadstep.dat v(OUT)
 .endc
 

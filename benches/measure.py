@@ -418,9 +418,12 @@ def handoff_margins(levels):
     }
 
 
+HANDOFF_LOADS = ("0ma", "2ma")
+
+
 def bench_handoff(folder):
     worst = None
-    for load in LOADS:
+    for load in HANDOFF_LOADS:
         table = read_table(os.path.join(folder, f"handoff_{load}.dat"))
         levels = handoff_levels(table)
         for name in ("reach_p", "reach_n", "tl_f", "tl_r", "th_f", "th_r"):
@@ -450,10 +453,8 @@ def bench_handoff(folder):
                     value = value_at(vin[part], drive[part], levels[name] + shift)
                     emit(f"{device}_{name}_{side}_{load}_mv", value * 1e3)
 
-        # the 1 mA load is printed, the row judges 0 and 2 mA
-        if load != "1ma":
-            least = min(margins.values())
-            worst = least if worst is None else min(worst, least)
+        least = min(margins.values())
+        worst = least if worst is None else min(worst, least)
     emit("margin_mv", worst * 1e3)
 
 

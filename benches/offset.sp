@@ -44,7 +44,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save IN OUT
-tran 2n 14.85u
+tran 2n 14.85u 0 10n
 wrdata offset.dat v(IN) v(OUT)
 .endc
 

@@ -36,7 +36,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save IN OUT PRE READY pd_in
-tran 1n 4u
+tran 1n 4u 0 5n
 wrdata wakeup.dat v(pd_in) v(IN) v(OUT) v(PRE)
 .endc
 

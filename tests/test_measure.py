@@ -296,15 +296,14 @@ def test_handoff_thresholds_may_cross():
 @pytest.mark.parametrize("tight_first", [True, False])
 def test_handoff_takes_the_worst_of_0_and_2_ma(tmp_path, capsys, tight_first):
     tight = dict(GOOD, reach_n=0.8705)
-    loads = {"0ma": tight if tight_first else GOOD, "2ma": GOOD if tight_first else tight,
-             "1ma": dict(GOOD, reach_n=0.86)}
+    loads = {"0ma": tight if tight_first else GOOD, "2ma": GOOD if tight_first else tight}
     for load, levels in loads.items():
         write_table(tmp_path / f"handoff_{load}.dat", handoff_table(levels))
     measure.bench_handoff(str(tmp_path))
     text = capsys.readouterr().out
-    # the 1 mA load is printed but not judged
     assert float(text.split("margin_mv = ")[1].split()[0]) == pytest.approx(20, abs=1)
-    assert float(text.split("reach_n_1ma = ")[1].split()[0]) == pytest.approx(0.86, abs=1e-3)
+    assert float(text.split("reach_n_2ma = ")[1].split()[0]) == pytest.approx(
+        loads["2ma"]["reach_n"], abs=1e-3)
     # OUT follows IN in the table, GP sits reach_p - vsat below it
     assert float(text.split("vsg_mpsf_tl_f_below_0ma_mv = ")[1].split()[0]) == pytest.approx(
         (GOOD["reach_p"] - 0.1) * 1e3, abs=1)

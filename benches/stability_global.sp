@@ -34,6 +34,9 @@ IKICK  0        OUT      PWL(0 0 0.2u 0 0.20002u 1m 0.20008u 1m 0.2001u 0)
 
 .control
 set num_threads=1
+* straight to the transient operating point: gmin and source stepping fail
+* at most levels on the detectors' hysteresis and took two thirds of the run
+optran 0 0 0 100n 10u 0
 set wr_singlescale
 set wr_vecnames
 

@@ -2,11 +2,13 @@
 * stability_local.sp  Local loop gain at the gate of MPCS, 0 to 2 mA
 * ---------------------------------------------------------------------------
 * The global loop is held open at AC: the OTA's inverting input follows a
-* buffered copy of OUT through 10 Ohm and is held by 1 uF (a 16 kHz pole, so
-* the global loop gain left at the local crossover is under 0.2 %), and OUT
-* sees no load. The hold is short enough for ngspice's transient operating
-* point to settle it when the hysteresis of the detectors defeats gmin and
-* source stepping near a hand-off level (a 1 F hold stayed at 0 V there).
+* buffered copy of OUT through 1 Ohm and is held by 1 uF (a 160 kHz pole, so
+* the global loop gain left above the local crossover of 20 MHz is under
+* 0.5 %), and OUT sees no load. The operating point is always found by
+* ngspice's transient operating point, 20 time constants of the hold long,
+* because the hysteresis of the detectors defeats gmin and source stepping
+* at most levels and the failed attempts took most of the run (a 1 F hold
+* stayed at 0 V there).
 * The local loop is broken at the gate of MPCS by a series voltage
 * and a shunt current injection, driven one at a time.
 
@@ -28,7 +30,7 @@ RPRE   off_src  PRE      1k
 XL     AVDD 0 IN OUT IBIAS EN_BIAS EN_AMP PRE CLOSE n p x y
 +      s1 s1n s2 s2n s1 s1n s2 s2n olibuf_open
 EOUT   copy     0        OUT      0  1
-RHOLD  copy     n        10
+RHOLD  copy     n        1
 CHOLD  n        0        1u
 VZ     x        y        DC 0 AC 0
 IZ     0        x        DC 0 AC 0
@@ -37,8 +39,7 @@ CLOAD  OUT      0        50p
 
 .control
 set num_threads=1
-* a transient operating point runs 200 us, 20 time constants of the hold
-optran 1 1 1 100n 200u 0
+optran 0 0 0 100n 20u 0
 set wr_singlescale
 set wr_vecnames
 

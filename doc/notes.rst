@@ -315,8 +315,10 @@ a transient operating point. Each loop now has its own deck and run. In the
 local-loop deck the OTA's inverting input was held at AC by 1 kOhm and 1 F
 from a copy of OUT, and the transient operating point left that node at
 0 V, so the local margins read 103 deg at the wrong operating point. The
-hold is now 10 Ohm and 1 uF, which settles inside the 200 us of transient
-operating point that the deck asks for.
+hold is now 1 Ohm and 1 uF. Gmin and source stepping failed at most levels
+and took two thirds of each run, so both decks go straight to the transient
+operating point. At tt and 0.9 V the margins moved by less than 0.1 deg and
+the run fell from 177 s to 41 s.
 
 5.8 Offset staircase dwell
 --------------------------

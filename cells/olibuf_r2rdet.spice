@@ -58,30 +58,30 @@ XSH    QH NSH AVSS AVSS sky130_fd_pr__nfet_01v8 W=9 L=10 nf=9
 * ---------------------------------------------------------------------------
 * IN is compared with QL by pair A and with QH by pair B, and the two pairs
 * share one mirror, so TL is a weighted mean of the two reaches. Tails of
-* 4:3 put it 3/7 of the way from QL to QH where the reaches lie close, and
-* about 2 n kT/q above QL where they lie far apart. While EL is high XLH
-* takes 2/3 of a tail unit out of OL, which raises TL_r about 10 mV above
-* TL_f at -40 C and 30 mV to 40 mV at the wide corners. That current must
+* 5:4 put it 4/9 of the way from QL to QH where the reaches lie close, and
+* about 2.2 n kT/q above QL where they lie far apart. While EL is high XLH
+* takes 1/3 of a tail unit out of OL, which raises TL_r a few millivolts
+* above TL_f at -40 C and about 15 mV at the wide corners. That current must
 * stay below the difference of the two tails, or TL_r runs off towards QH.
 XLA1   LD IN SLA AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
 XLA2   OL QL SLA AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
-XLTA   SLA idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=4
-+      ad=1.16 as=1.16 pd=10.32 ps=10.32
+XLTA   SLA idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=5
++      ad=1.45 as=1.45 pd=12.9 ps=12.9
 XLB1   LD IN SLB AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
 XLB2   OL QH SLB AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
-XLTB   SLB idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=3 L=20 nf=3
-+      ad=0.87 as=0.87 pd=7.74 ps=7.74
+XLTB   SLB idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=4
++      ad=1.16 as=1.16 pd=10.32 ps=10.32
 * short and wide for a low Vsg: L = 4 um needs 1.2 V at ss, -40 C, which
 * leaves the pairs no headroom
 XLD    LD LD AVDD AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.25 nf=2
 +      ad=11.6 as=11.6 pd=81.16 ps=81.16
 XLM    OL LD AVDD AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.25 nf=2
 +      ad=11.6 as=11.6 pd=81.16 ps=81.16
-XLH1   LH idetn LH2 AVSS sky130_fd_pr__nfet_01v8 W=1 L=20
+XLH1   LH idetn LH2 AVSS sky130_fd_pr__nfet_01v8 W=1 L=50
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLH2   LH2 idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=10
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -91,25 +91,29 @@ XLHW   OL EL LH AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
 * ---------------------------------------------------------------------------
 * High detector: sw1 high above TH
 * ---------------------------------------------------------------------------
-* As the low detector with tails of 5:4, 4/9 of the way from QL to QH.
-* XHH takes its current out of OH while EH is high.
+* As the low detector, with the reference side of each pair 1.5 times as
+* wide as the IN side. That lifts TH by n kT/q ln 1.5 (about 15 mV at
+* -40 C) at every corner, so that on a falling IN SW1 falls about an
+* interlock delay ahead of the low detector, and on a rising IN the low
+* detector's release reaches SW1 before TH does. XHH takes its current out
+* of OH while EH is high.
 XHA1   HD IN SHA AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
-XHA2   OH QL SHA AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
-+      ad=2.9 as=2.9 pd=20.58 ps=20.58
+XHA2   OH QL SHA AVSS sky130_fd_pr__nfet_01v8_lvt W=15 L=4 nf=3
++      ad=4.35 as=4.35 pd=31.74 ps=31.74
 XHTA   SHA idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=5
 +      ad=1.45 as=1.45 pd=12.9 ps=12.9
 XHB1   HD IN SHB AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
-XHB2   OH QH SHB AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
-+      ad=2.9 as=2.9 pd=20.58 ps=20.58
+XHB2   OH QH SHB AVSS sky130_fd_pr__nfet_01v8_lvt W=15 L=4 nf=3
++      ad=4.35 as=4.35 pd=31.74 ps=31.74
 XHTB   SHB idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=4
 +      ad=1.16 as=1.16 pd=10.32 ps=10.32
 XHD    HD HD AVDD AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.25 nf=2
 +      ad=11.6 as=11.6 pd=81.16 ps=81.16
 XHM    OH HD AVDD AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.25 nf=2
 +      ad=11.6 as=11.6 pd=81.16 ps=81.16
-XHH1   HH idetn HH2 AVSS sky130_fd_pr__nfet_01v8 W=1 L=20
+XHH1   HH idetn HH2 AVSS sky130_fd_pr__nfet_01v8 W=1 L=50
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHH2   HH2 idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=10
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -120,7 +124,9 @@ XHHW   OH EH HH AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
 * Output stages and logic
 * ---------------------------------------------------------------------------
 * OL and OH fall only to the tail level, 0.2 V to 0.6 V, so each drives a
-* PMOS stage. EL and EH are high while IN is below the threshold.
+* PMOS stage. EL and EH are high while IN is below the threshold. A
+* stronger load speeds the fall of EL and EH but slows their rise, which
+* costs TL_f at ff_hot more than it gains on the rising side.
 XLS    EL OL AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.25
 +      ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLK    EL idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=10
@@ -147,14 +153,15 @@ XG2P   EHB EH AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
 * the stack current. Switched at once, both followers would be off together
 * for about 200 ns, and OUT jumps by 0.2 V at ss, -40 C, 2 mA. ED1 follows
 * sw1_n and ED2 follows sw2_n, each rising late and falling at once: the
-* 0.24 uA of the starved device charges 100 fF through about 0.8 V.
+* 0.24 uA of the starved device discharges about 100 fF (50 fF of MIM and
+* the wire of KD1 or KD2) through about 0.8 V.
 XD1P   KD1 sw1_n AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD1N   KD1 sw1_n KD1S AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25
 +      ad=0.145 as=0.145 pd=1.58 ps=1.58
 XD1S   KD1S idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=10
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD1C   KD1 AVSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XD1C   KD1 AVSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XD1BN  ED1 KD1 AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25
 +      ad=0.145 as=0.145 pd=1.58 ps=1.58
 XD1BP  ED1 KD1 AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
@@ -165,7 +172,7 @@ XD2N   KD2 sw2_n KD2S AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25
 +      ad=0.145 as=0.145 pd=1.58 ps=1.58
 XD2S   KD2S idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=10
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD2C   KD2 AVSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XD2C   KD2 AVSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XD2BN  ED2 KD2 AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25
 +      ad=0.145 as=0.145 pd=1.58 ps=1.58
 XD2BP  ED2 KD2 AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25

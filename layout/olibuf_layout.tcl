@@ -71,8 +71,9 @@ array set size {
     XPDPP   {pfet    0.25   2     1}
 }
 
-# olibuf_r2rdet. Each comparator device (W = 10 um, one finger in the
-# schematic) is drawn as two 5 um fingers for its common-centroid quad.
+# olibuf_r2rdet. Each comparator device of W = 10 um (one finger in the
+# schematic) is drawn as two 5 um fingers, the 15 um references of the high
+# detector as three, for the common-centroid groups.
 array set size {
     XBP     {pfet    4      2     5}
     XBN     {nfet    10     1     5}
@@ -89,24 +90,24 @@ array set size {
     XSH     {nfet    10     1     9}
     XLA1    {nfetlvt 4      5     2}
     XLA2    {nfetlvt 4      5     2}
-    XLTA    {nfet    20     1     4}
+    XLTA    {nfet    20     1     5}
     XLB1    {nfetlvt 4      5     2}
     XLB2    {nfetlvt 4      5     2}
-    XLTB    {nfet    20     1     3}
+    XLTB    {nfet    20     1     4}
     XLD     {pfet    0.25   20    2}
     XLM     {pfet    0.25   20    2}
-    XLH1    {nfet    20     1     1}
+    XLH1    {nfet    50     1     1}
     XLH2    {nfet    10     1     1}
     XLHW    {nfet    0.25   1     1}
     XHA1    {nfetlvt 4      5     2}
-    XHA2    {nfetlvt 4      5     2}
+    XHA2    {nfetlvt 4      5     3}
     XHTA    {nfet    20     1     5}
     XHB1    {nfetlvt 4      5     2}
-    XHB2    {nfetlvt 4      5     2}
+    XHB2    {nfetlvt 4      5     3}
     XHTB    {nfet    20     1     4}
     XHD     {pfet    0.25   20    2}
     XHM     {pfet    0.25   20    2}
-    XHH1    {nfet    20     1     1}
+    XHH1    {nfet    50     1     1}
     XHH2    {nfet    10     1     1}
     XHHW    {nfet    0.25   1     1}
     XLS     {pfet    0.25   4     1}
@@ -120,13 +121,13 @@ array set size {
     XD1P    {pfet    0.25   1     1}
     XD1N    {nfet    0.25   0.5   1}
     XD1S    {nfet    10     1     1}
-    XD1C    {mim     7      7}
+    XD1C    {mim     5      5}
     XD1BN   {nfet    0.25   0.5   1}
     XD1BP   {pfet    0.25   1     1}
     XD2P    {pfet    0.25   1     1}
     XD2N    {nfet    0.25   0.5   1}
     XD2S    {nfet    10     1     1}
-    XD2C    {mim     7      7}
+    XD2C    {mim     5      5}
     XD2BN   {nfet    0.25   0.5   1}
     XD2BP   {pfet    0.25   1     1}
     XG3NA   {nfet    0.25   1     1}
@@ -927,7 +928,7 @@ proc olibuf_r2rdet {} {
     place_channel c6
     row c6 c7 n AVSS [list \
         [list 0 XLA1 {XLA1 XLA2 XLA2 XLA1 XLB1 XLB2 XLB2 XLB1} $pairs each] \
-        [list 0 XHA1 {XHA1 XHA2 XHA2 XHA1 XHB1 XHB2 XHB2 XHB1} $pairs each]]
+        [list 0 XHA1 {XHA2 XHA1 XHA2 XHA1 XHA2 XHB2 XHB1 XHB2 XHB1 XHB2} $pairs each]]
 
     # logic and power-down, NMOS then PMOS
     place_channel c7

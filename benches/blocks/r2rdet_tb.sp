@@ -28,12 +28,18 @@ VMDN   fdn      idetn    0
 * ---------------------------------------------------------------------------
 * Detectors under test
 * ---------------------------------------------------------------------------
-* IN rests at 0.3 V, rises to AVDD-0.3 V in 100 us and falls back, 10 mV/us,
-* so that a detector delay of 50 ns moves a threshold by 0.5 mV. Each output
-* drives 30 fF, the switch gates in the output stage and their wire.
+* IN rests at 0.3 V, rises to AVDD-0.3 V and falls back at 20 mV/us, the
+* rate of the whole-buffer hand-off bench, so that the detector and interlock
+* lags seen there are in these figures too. Each output drives 30 fF, the
+* switch gates in the output stage and their wire.
 .param vhigh = {vdd - 0.3}
+.param tup = {10u + (vhigh - 0.3) / 0.02e6}
+.param tdown = {tup + 10u}
+.param tend = {tdown + (vhigh - 0.3) / 0.02e6}
 .csparam vddc = {vdd}
-VIN    in_src   0        PWL(0 0.3 10u 0.3 110u {vhigh} 120u {vhigh} 220u 0.3)
+.csparam tstop = {tend}
+.csparam tturn = {tdown}
+VIN    in_src   0        PWL(0 0.3 10u 0.3 {tup} {vhigh} {tdown} {vhigh} {tend} 0.3)
 RIN    in_src   IN       1k
 CIN    IN       0        20f
 
@@ -57,7 +63,7 @@ XP     avddp 0 inp s1p s1np s2p s2np idp idn pdl pdh olibuf_r2rdet
 set num_threads=1
 save IN sw1 sw2 sw1_n sw2_n s1p s2p s1np s2np xd.ql xd.qh xd.qls xd.hn idetp idetn
 + xd.el xd.eh i(VAVDD) i(VAVDDP) i(VMDP) i(VMDN)
-tran 20n 220u
+tran 20n $&tstop
 
 * ---------------------------------------------------------------------------
 * Thresholds
@@ -74,8 +80,8 @@ let th_r = -1
 let th_f = -1
 meas tran tl_r find v(IN) when sw2d=0 fall=1 from=10u
 meas tran th_r find v(IN) when sw1d=0 rise=1 from=10u
-meas tran th_f find v(IN) when sw1d=0 fall=1 from=110u
-meas tran tl_f find v(IN) when sw2d=0 rise=1 from=110u
+meas tran th_f find v(IN) when sw1d=0 fall=1 from=$&tturn
+meas tran tl_f find v(IN) when sw2d=0 rise=1 from=$&tturn
 if tl_r > 0
   echo "tl_r = $&tl_r"
 end
@@ -89,12 +95,24 @@ if th_f > 0
   echo "th_f = $&th_f"
 end
 
-* the high detector before the interlock, where TH lies below TL
+* both detectors before the interlock, which delays SW2 behind a falling
+* SW1 and SW1 behind a falling SW2
+let eld = v(xd.el) - half
+let tl_r_raw = -1
+let tl_f_raw = -1
+meas tran tl_r_raw find v(IN) when eld=0 fall=1 from=10u
+meas tran tl_f_raw find v(IN) when eld=0 rise=1 from=$&tturn
+if tl_r_raw > 0
+  echo "tl_r_raw = $&tl_r_raw"
+end
+if tl_f_raw > 0
+  echo "tl_f_raw = $&tl_f_raw"
+end
 let ehd = v(xd.eh) - half
 let th_r_raw = -1
 let th_f_raw = -1
 meas tran th_r_raw find v(IN) when ehd=0 fall=1 from=10u
-meas tran th_f_raw find v(IN) when ehd=0 rise=1 from=110u
+meas tran th_f_raw find v(IN) when ehd=0 rise=1 from=$&tturn
 if th_r_raw > 0
   echo "th_r_raw = $&th_r_raw"
 end
@@ -133,7 +151,9 @@ echo "head_n = $&head_n"
 let idet = -i(VAVDD) * 1e6
 let ipd = -i(VAVDDP) * 1e6
 meas tran iavdd_low_ua avg idet from=2u to=9u
-meas tran iavdd_high_ua avg idet from=111u to=119u
+let thigh0 = tturn - 8u
+let thigh1 = tturn - 1u
+meas tran iavdd_high_ua avg idet from=$&thigh0 to=$&thigh1
 meas tran ipd_ua avg ipd from=2u to=9u
 let fdp = i(VMDP) * 1e6
 let fdn = i(VMDN) * 1e6

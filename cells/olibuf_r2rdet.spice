@@ -60,8 +60,8 @@ XSH    QH NSH AVSS AVSS sky130_fd_pr__nfet_01v8 W=9 L=10 nf=9
 * share one mirror, so TL is a weighted mean of the two reaches. Tails of
 * 5:4 put it 4/9 of the way from QL to QH where the reaches lie close, and
 * about 2.2 n kT/q above QL where they lie far apart. While EL is high XLH
-* takes 1/3 of a tail unit out of OL, which raises TL_r a few millivolts
-* above TL_f at -40 C and about 15 mV at the wide corners. That current must
+* takes 2/3 of a tail unit out of OL, which raises TL_r a few millivolts
+* above TL_f at -40 C and 30 mV to 40 mV at the wide corners. That current must
 * stay below the difference of the two tails, or TL_r runs off towards QH.
 XLA1   LD IN SLA AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -81,7 +81,7 @@ XLD    LD LD AVDD AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.25 nf=2
 +      ad=11.6 as=11.6 pd=81.16 ps=81.16
 XLM    OL LD AVDD AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.25 nf=2
 +      ad=11.6 as=11.6 pd=81.16 ps=81.16
-XLH1   LH idetn LH2 AVSS sky130_fd_pr__nfet_01v8 W=1 L=50
+XLH1   LH idetn LH2 AVSS sky130_fd_pr__nfet_01v8 W=1 L=20
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLH2   LH2 idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=10
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -113,7 +113,7 @@ XHD    HD HD AVDD AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.25 nf=2
 +      ad=11.6 as=11.6 pd=81.16 ps=81.16
 XHM    OH HD AVDD AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.25 nf=2
 +      ad=11.6 as=11.6 pd=81.16 ps=81.16
-XHH1   HH idetn HH2 AVSS sky130_fd_pr__nfet_01v8 W=1 L=50
+XHH1   HH idetn HH2 AVSS sky130_fd_pr__nfet_01v8 W=1 L=20
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHH2   HH2 idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=10
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -96,7 +96,7 @@ array set size {
     XLTB    {nfet    20     1     4}
     XLD     {pfet    0.25   20    2}
     XLM     {pfet    0.25   20    2}
-    XLH1    {nfet    50     1     1}
+    XLH1    {nfet    20     1     1}
     XLH2    {nfet    10     1     1}
     XLHW    {nfet    0.25   1     1}
     XHA1    {nfetlvt 4      5     2}
@@ -107,7 +107,7 @@ array set size {
     XHTB    {nfet    20     1     4}
     XHD     {pfet    0.25   20    2}
     XHM     {pfet    0.25   20    2}
-    XHH1    {nfet    50     1     1}
+    XHH1    {nfet    20     1     1}
     XHH2    {nfet    10     1     1}
     XHHW    {nfet    0.25   1     1}
     XLS     {pfet    0.25   4     1}

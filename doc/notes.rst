@@ -247,6 +247,29 @@ below the 40 um2 of the plan's hand-off budget. At the same density and
 length a 40 um2 replica would draw 10 to 20 times the 1.25 uA feed. The
 mismatch of the thresholds is recorded by ``make mismatch``.
 
+4.9 Extracted detectors and the interlock
+-----------------------------------------
+
+The extracted layout adds about 85 fF of wiring on EL, EH, KD1 and KD2 and
+about 110 fF on OL and OH. The interlock delay grew to about 850 ns at
+ss_cold, and because TL and TH lay almost on top of each other at the narrow
+corners, the interlock held SW2 back on a falling IN and SW1 on a rising IN
+by about 17 mV each. The high detector's reference devices are now 1.5 times
+as wide as its IN devices, which lifts TH by n kT/q ln 1.5 (about 15 mV at
+-40 C), and the delay capacitors went from 7 um by 7 um to 5 um by 5 um.
+
+4.10 Low threshold under the reach of MPSF at ff_hot
+----------------------------------------------------
+
+At ff_hot the replica level QL sits about 70 mV below the reach of MPSF
+(0.478 V against 0.550 V), and with tails of 4:3 TL lay only about 1.95 n
+kT/q above QL, so TL_f fell 6.3 mV below the reach at 0 mA. The low
+detector's tails are 5:4, about 2.2 n kT/q. Stronger loads on EL and EH
+(0.5 uA) sped up the rising thresholds but slowed the rise of EL and cost
+7 mV of TL_f at ff_hot, and were taken out again. A hysteresis source of a
+third of a tail unit needs L = 50 um, for which nfet_01v8 has no model, so
+XLH1 and XHH1 stay at L = 20 um and 2/3 of a unit.
+
 5 Benches
 =========
 

@@ -10,7 +10,9 @@ requirements. Each finding below is a case worked through the plan that
 broke it. The table gives the failing case, its severity, the fix taken or
 the reason for none, and the bench or run that covers it. The later cases
 R-1 to R-4 come from a second reading of the plan; they are listed with the
-result of the shortest simulation that shows them.
+result of the shortest simulation that shows them. The findings DR-11 to
+DR-25 come from the measurement of the first circuit and from a reading of
+the revised plan, and section 4 gives their status on the reworked circuit.
 
 2 Findings of the first review
 ==============================
@@ -155,3 +157,23 @@ simulation that was run for each.
        ff_hot the AVDD current is 0.0017 uA and OUT leaks 0.012 uA when
        tied to AVSS.
      - ipd prints the OUT leakage with OUT tied to each rail.
+
+4 Findings on the measured circuit
+==================================
+
+The first circuit was measured at every corner, and the plan was revised
+against those figures. The table gives each finding in the project's own
+terms, the fix taken, the bench or run that covers it and its status on the
+reworked circuit, with the drawn outstage, pass device and detectors
+simulated from their extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 24 33
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+

@@ -314,16 +314,7 @@ def bench_stability(folder):
                 if "frequency" in table and not np.array_equal(table["frequency"], column(run, "frequency")):
                     raise MeasureError(f"the injection runs at {load} differ in frequency")
                 table.update(run)
-        freq = column(table, "frequency")
-        margins = {}
-        for loop in ("local", "global"):
-            gain = loop_gain(complex_column(table, f"{loop}_vx"),
-                             complex_column(table, f"{loop}_vy"),
-                             complex_column(table, f"{loop}_iy"))
-            fc, pm = phase_margin(freq, gain)
-            emit(f"ugf_{loop}_{load}_mhz", fc / 1e6)
-            emit(f"pm_{loop}_{load}_deg", pm)
-            margins[loop] = pm
+        margins = {loop: loop_margin(table, loop, load)[2] for loop in ("local", "global")}
         # the global reading is a margin only where the local loop, closed
         # during it, is stable
         valid = [margins["local"]] + ([margins["global"]] if margins["local"] > 0 else [])
@@ -539,6 +530,17 @@ def log_interp(freq, values, point):
                    np.interp(where, np.log(freq), values.imag))
 
 
+def loop_margin(table, loop, load):
+    """Prints the crossover and margin of one loop; returns gain, fc, pm."""
+    gain = loop_gain(complex_column(table, f"{loop}_vx"),
+                     complex_column(table, f"{loop}_vy"),
+                     complex_column(table, f"{loop}_iy"))
+    fc, pm = phase_margin(column(table, "frequency"), gain)
+    emit(f"ugf_{loop}_{load}_mhz", fc / 1e6)
+    emit(f"pm_{loop}_{load}_deg", pm)
+    return gain, fc, pm
+
+
 def bench_loops(folder):
     for load in LOADS:
         table = read_table(os.path.join(folder, f"loops_{load}.dat"))
@@ -547,12 +549,7 @@ def bench_loops(folder):
         for point, label in ((2e6, "2m"), (8e6, "8m"), (24e6, "24m")):
             emit(f"y_stage_{label}_{load}_ms", abs(log_interp(freq, admittance, point)) * 1e3)
         for loop in ("local", "global"):
-            gain = loop_gain(complex_column(table, f"{loop}_vx"),
-                             complex_column(table, f"{loop}_vy"),
-                             complex_column(table, f"{loop}_iy"))
-            fc, pm = phase_margin(freq, gain)
-            emit(f"ugf_{loop}_{load}_mhz", fc / 1e6)
-            emit(f"pm_{loop}_{load}_deg", pm)
+            gain, fc, _ = loop_margin(table, loop, load)
             if loop == "global":
                 emit(f"loop_2m_{load}", abs(1 + log_interp(freq, gain, 2e6)))
                 ota = complex_column(table, "ota")

@@ -67,24 +67,24 @@ XLA1   LD IN SLA AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
 XLA2   OL QL SLA AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
-XLTA   SLA idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=5
-+      ad=1.45 as=1.45 pd=12.9 ps=12.9
+XLTA   SLA idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=10 L=10 nf=10
++      ad=2.9 as=2.9 pd=25.8 ps=25.8
 XLB1   LD IN SLB AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
 XLB2   OL QH SLB AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
-XLTB   SLB idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=4
-+      ad=1.16 as=1.16 pd=10.32 ps=10.32
+XLTB   SLB idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=8 L=10 nf=8
++      ad=2.32 as=2.32 pd=20.64 ps=20.64
 * short and wide for a low Vsg: L = 4 um needs 1.2 V at ss, -40 C, which
 * leaves the pairs no headroom
 XLD    LD LD AVDD AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.25 nf=2
 +      ad=11.6 as=11.6 pd=81.16 ps=81.16
 XLM    OL LD AVDD AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.25 nf=2
 +      ad=11.6 as=11.6 pd=81.16 ps=81.16
-XLH1   LH idetn LH2 AVSS sky130_fd_pr__nfet_01v8 W=1 L=20
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLH2   LH2 idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=10
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLH1   LH idetn LH2 AVSS sky130_fd_pr__nfet_01v8 W=2 L=10 nf=2
++      ad=0.58 as=0.58 pd=5.16 ps=5.16
+XLH2   LH2 idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=10 nf=4
++      ad=1.16 as=1.16 pd=10.32 ps=10.32
 XLHW   OL EL LH AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -101,22 +101,22 @@ XHA1   HD IN SHA AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
 XHA2   OH QL SHA AVSS sky130_fd_pr__nfet_01v8_lvt W=15 L=4 nf=3
 +      ad=4.35 as=4.35 pd=31.74 ps=31.74
-XHTA   SHA idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=5 L=20 nf=5
-+      ad=1.45 as=1.45 pd=12.9 ps=12.9
+XHTA   SHA idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=10 L=10 nf=10
++      ad=2.9 as=2.9 pd=25.8 ps=25.8
 XHB1   HD IN SHB AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
 XHB2   OH QH SHB AVSS sky130_fd_pr__nfet_01v8_lvt W=15 L=4 nf=3
 +      ad=4.35 as=4.35 pd=31.74 ps=31.74
-XHTB   SHB idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=20 nf=4
-+      ad=1.16 as=1.16 pd=10.32 ps=10.32
+XHTB   SHB idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=8 L=10 nf=8
++      ad=2.32 as=2.32 pd=20.64 ps=20.64
 XHD    HD HD AVDD AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.25 nf=2
 +      ad=11.6 as=11.6 pd=81.16 ps=81.16
 XHM    OH HD AVDD AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.25 nf=2
 +      ad=11.6 as=11.6 pd=81.16 ps=81.16
-XHH1   HH idetn HH2 AVSS sky130_fd_pr__nfet_01v8 W=1 L=20
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHH2   HH2 idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=10
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHH1   HH idetn HH2 AVSS sky130_fd_pr__nfet_01v8 W=2 L=10 nf=2
++      ad=0.58 as=0.58 pd=5.16 ps=5.16
+XHH2   HH2 idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=10 nf=4
++      ad=1.16 as=1.16 pd=10.32 ps=10.32
 XHHW   OH EH HH AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -129,12 +129,12 @@ XHHW   OH EH HH AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
 * costs TL_f at ff_hot more than it gains on the rising side.
 XLS    EL OL AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.25
 +      ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLK    EL idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=10
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLK    EL idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=5 L=10 nf=5
++      ad=1.45 as=1.45 pd=12.9 ps=12.9
 XHS    EH OH AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.25
 +      ad=1.16 as=1.16 pd=8.58 ps=8.58
-XHK    EH idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=10
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHK    EH idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=5 L=10 nf=5
++      ad=1.45 as=1.45 pd=12.9 ps=12.9
 
 * requests
 * EL is high while IN is below TL, EH while IN is below TH.
@@ -159,8 +159,8 @@ XD1P   KD1 sw1_n AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD1N   KD1 sw1_n KD1S AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25
 +      ad=0.145 as=0.145 pd=1.58 ps=1.58
-XD1S   KD1S idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=10
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD1S   KD1S idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=6 L=10 nf=6
++      ad=1.74 as=1.74 pd=15.48 ps=15.48
 XD1C   KD1 AVSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XD1BN  ED1 KD1 AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25
 +      ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -170,8 +170,8 @@ XD2P   KD2 sw2_n AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD2N   KD2 sw2_n KD2S AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25
 +      ad=0.145 as=0.145 pd=1.58 ps=1.58
-XD2S   KD2S idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=10
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD2S   KD2S idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=6 L=10 nf=6
++      ad=1.74 as=1.74 pd=15.48 ps=15.48
 XD2C   KD2 AVSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XD2BN  ED2 KD2 AVSS AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25
 +      ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -90,43 +90,43 @@ array set size {
     XSH     {nfet    10     1     9}
     XLA1    {nfetlvt 4      5     2}
     XLA2    {nfetlvt 4      5     2}
-    XLTA    {nfet    20     1     5}
+    XLTA    {nfet    10     1     10}
     XLB1    {nfetlvt 4      5     2}
     XLB2    {nfetlvt 4      5     2}
-    XLTB    {nfet    20     1     4}
+    XLTB    {nfet    10     1     8}
     XLD     {pfet    0.25   20    2}
     XLM     {pfet    0.25   20    2}
-    XLH1    {nfet    20     1     1}
-    XLH2    {nfet    10     1     1}
+    XLH1    {nfet    10     1     2}
+    XLH2    {nfet    10     1     4}
     XLHW    {nfet    0.25   1     1}
     XHA1    {nfetlvt 4      5     2}
     XHA2    {nfetlvt 4      5     3}
-    XHTA    {nfet    20     1     5}
+    XHTA    {nfet    10     1     10}
     XHB1    {nfetlvt 4      5     2}
     XHB2    {nfetlvt 4      5     3}
-    XHTB    {nfet    20     1     4}
+    XHTB    {nfet    10     1     8}
     XHD     {pfet    0.25   20    2}
     XHM     {pfet    0.25   20    2}
-    XHH1    {nfet    20     1     1}
-    XHH2    {nfet    10     1     1}
+    XHH1    {nfet    10     1     2}
+    XHH2    {nfet    10     1     4}
     XHHW    {nfet    0.25   1     1}
     XLS     {pfet    0.25   4     1}
-    XLK     {nfet    10     1     1}
+    XLK     {nfet    10     1     5}
     XHS     {pfet    0.25   4     1}
-    XHK     {nfet    10     1     1}
+    XHK     {nfet    10     1     5}
     XG1N    {nfet    0.25   0.5   1}
     XG1P    {pfet    0.25   1     1}
     XG2N    {nfet    0.25   0.5   1}
     XG2P    {pfet    0.25   1     1}
     XD1P    {pfet    0.25   1     1}
     XD1N    {nfet    0.25   0.5   1}
-    XD1S    {nfet    10     1     1}
+    XD1S    {nfet    10     1     6}
     XD1C    {mim     5      5}
     XD1BN   {nfet    0.25   0.5   1}
     XD1BP   {pfet    0.25   1     1}
     XD2P    {pfet    0.25   1     1}
     XD2N    {nfet    0.25   0.5   1}
-    XD2S    {nfet    10     1     1}
+    XD2S    {nfet    10     1     6}
     XD2C    {mim     5      5}
     XD2BN   {nfet    0.25   0.5   1}
     XD2BP   {pfet    0.25   1     1}

@@ -63,6 +63,9 @@ XSH    QH NSH AVSS AVSS sky130_fd_pr__nfet_01v8 W=9 L=10 nf=9
 * takes 2/3 of a tail unit out of OL, which raises TL_r a few millivolts
 * above TL_f at -40 C and 30 mV to 40 mV at the wide corners. That current must
 * stay below the difference of the two tails, or TL_r runs off towards QH.
+* The tails run at 2.5 uA and 2 uA, twice the feed, to speed up OL. Where
+* the reaches lie far apart only a tenth of tail A is steered at TL, so
+* there OL still slews slowly for a small overdrive.
 XLA1   LD IN SLA AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
 +      ad=2.9 as=2.9 pd=20.58 ps=20.58
 XLA2   OL QL SLA AVSS sky130_fd_pr__nfet_01v8_lvt W=10 L=4
@@ -81,6 +84,7 @@ XLD    LD LD AVDD AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.25 nf=2
 +      ad=11.6 as=11.6 pd=81.16 ps=81.16
 XLM    OL LD AVDD AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.25 nf=2
 +      ad=11.6 as=11.6 pd=81.16 ps=81.16
+* 2/10 in series with 4/10 gives 2/3 of a 0.5 uA tail unit
 XLH1   LH idetn LH2 AVSS sky130_fd_pr__nfet_01v8 W=2 L=10 nf=2
 +      ad=0.58 as=0.58 pd=5.16 ps=5.16
 XLH2   LH2 idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=4 L=10 nf=4
@@ -126,7 +130,8 @@ XHHW   OH EH HH AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
 * OL and OH fall only to the tail level, 0.2 V to 0.6 V, so each drives a
 * PMOS stage. EL and EH are high while IN is below the threshold. A
 * stronger load speeds the fall of EL and EH but slows their rise, which
-* costs TL_f at ff_hot more than it gains on the rising side.
+* costs TL_f at ff_hot more than it gains on the rising side. The loads
+* are 1.25 uA, as the feed, which puts the trip of XLS near 0.9 V to 1 V.
 XLS    EL OL AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.25
 +      ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLK    EL idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=5 L=10 nf=5
@@ -149,12 +154,13 @@ XG2P   EHB EH AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
 
 * interlock delays
 * Each follower is switched off only once the other has been enabled for
-* about 300 ns, the time a released follower gate takes to slew by a Vgs at
-* the stack current. Switched at once, both followers would be off together
-* for about 200 ns, and OUT jumps by 0.2 V at ss, -40 C, 2 mA. ED1 follows
-* sw1_n and ED2 follows sw2_n, each rising late and falling at once: the
-* 0.24 uA of the starved device discharges about 100 fF (50 fF of MIM and
-* the wire of KD1 or KD2) through about 0.8 V.
+* about 150 ns, the time a released follower gate takes to slew by a Vgs at
+* the stack current (5 pF to X at about 20 uA). Switched at once, both
+* followers would be off together for about 200 ns, and OUT jumps by 0.2 V
+* at ss, -40 C, 2 mA. ED1 follows sw1_n and ED2 follows sw2_n, each rising
+* late and falling at once: the 1.5 uA of the starved device discharges
+* about 150 fF (50 fF of MIM and the wire of KD1 or KD2) through about
+* 0.8 V.
 XD1P   KD1 sw1_n AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD1N   KD1 sw1_n KD1S AVSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.25

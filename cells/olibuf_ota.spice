@@ -76,9 +76,15 @@ XMPQ   vbpc  vbpc  AVDD AVDD sky130_fd_pr__pfet_01v8     w=1   l=2          ad=0
 * AVDD does not reach the first stage through XCC. XRZ sits well above
 * 1/gm2 on purpose: the left-half-plane zero near 25 MHz gives back the fold
 * and mirror lag at the global crossover. At 2 kOhm (zero near 45 MHz) the
-* global margin at 1 mA was 5 deg lower. XCH holds X low
-* where the local loop crosses (30 MHz to 70 MHz). At 3 pF the local margin
-* at 2 mA was 41 deg, at 7.2 pF it is 50 deg, for 3 deg more OTA lag.
+* global margin at 1 mA was 5 deg lower.
+*
+* XCH holds X, and through XCDN and XCDP the follower gates, where the local
+* loop crosses. With the outstage's RZ at 2 kOhm a larger XCH raises the
+* local crossover at 2 mA into the G and fold poles: the local margin at
+* ss_cold, 0.7 V and 2 mA was 46 deg at 7.2 pF and is 49 deg at 4.5 pF. The
+* smaller XCH also gave the global loop about 4 deg at 0 mA on the fast
+* corners.
+*
 * XMPX has a short diode of its own on a 5 uA branch from iotan. Mirrored
 * from iotap, its 1200 um2 gate took about 1 us to charge from 10 uA and held
 * X near 0.15 V into the precharge phase.
@@ -90,7 +96,7 @@ XMPX   X     vbx   AVDD AVDD sky130_fd_pr__pfet_01v8     w=100 l=0.5  nf=20 ad=2
 XMN9   X     o1    AVSS AVSS sky130_fd_pr__nfet_01v8     w=200 l=0.35 nf=20 ad=58    as=58    pd=411.6   ps=411.6        ; 100 uA, small Cgs on o1
 XRZ    o1    nc    AVSS      sky130_fd_pr__res_high_po   w=1   l=8.5                                                      ; about 3 kOhm
 XCC    nc    X               sky130_fd_pr__cap_mim_m3_1  w=34.1 l=34.1                                                     ; 2.35 pF, crossover 14 MHz or less at ff_cold
-XCH    X     AVSS            sky130_fd_pr__cap_mim_m3_1  w=60  l=60                                                        ; 7.2 pF gate hold
+XCH    X     AVSS            sky130_fd_pr__cap_mim_m3_1  w=47  l=47                                                        ; 4.5 pF gate hold
 
 * ---------------------------------------------------------------------------
 * Power-down

@@ -97,15 +97,15 @@ XMSNK  OUT iosn AVSS AVSS sky130_fd_pr__nfet_01v8 W=30 L=0.5 nf=15
 +      ad=8.7 as=8.7 pd=68.7 ps=68.7
 
 * G load
-* The diode at 1:48 of MPCS sets the DC loop gain. RZ with CZ takes over the
+* The diode at 1:96 of MPCS sets the DC loop gain. RZ with CZ takes over the
 * G admittance above a few MHz, so that the G pole does not follow the
 * diode's load-dependent gm. RZ (2 kOhm) sets the local crossover at no load,
 * which must stay well above the global one: at 0.77 kOhm the global loop
-* kept 29 deg at ff_hot, 0.3 V and 0 mA. The diode then takes over at high
-* load and holds the local crossover near 100 MHz at 2 mA. At 1:96 the local
-* loop kept 46 deg at ss_cold, 0.7 V and 2 mA.
-XMPG   G G AVDD AVDD sky130_fd_pr__pfet_01v8 W=9.34 L=0.18 nf=2
-+      ad=2.709 as=2.709 pd=20.42 ps=20.42
+* kept 29 deg at ff_hot, 0.3 V and 0 mA. The diode must stay small, because
+* it shunts G at 2 MHz: at 1:48 Zout at ss_hot and 1.2 V rose from 4.2 to
+* 6.9 Ohm.
+XMPG   G G AVDD AVDD sky130_fd_pr__pfet_01v8 W=4.67 L=0.18
++      ad=1.354 as=1.354 pd=9.92 ps=9.92
 XRZ    G GZ AVSS sky130_fd_pr__res_high_po w=1 l=5
 XCZ    GZ AVDD sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 

@@ -49,8 +49,8 @@ XMNV   vrl   vrl   AVSS AVSS sky130_fd_pr__nfet_01v8_lvt w=36  l=0.5  nf=4  ad=1
 * left the cascodes 4 uA, and the mirrored half of the signal lagged 24 deg
 * at 10 MHz through the a, d1 and b nodes. XMPF is longer than the unit for
 * matching, so its current (about 18 uA) is not an exact ratio of XMPR.
-XMPF1  a1    iotap AVDD AVDD sky130_fd_pr__pfet_01v8     w=72  l=2    nf=6  ad=20.88 as=20.88 pd=146.784 ps=146.784      ; about 18 uA
-XMPF2  a2    iotap AVDD AVDD sky130_fd_pr__pfet_01v8     w=72  l=2    nf=6  ad=20.88 as=20.88 pd=146.784 ps=146.784      ; matches XMPF1
+XMPF1  a1    iotap AVDD AVDD sky130_fd_pr__pfet_01v8     w=72  l=2    nf=6  ad=20.88 as=20.88 pd=147.48  ps=147.48       ; about 18 uA
+XMPF2  a2    iotap AVDD AVDD sky130_fd_pr__pfet_01v8     w=72  l=2    nf=6  ad=20.88 as=20.88 pd=147.48  ps=147.48       ; matches XMPF1
 XMPC1  d1    vbpc  a1   AVDD sky130_fd_pr__pfet_01v8     w=20  l=0.25 nf=2  ad=5.8   as=5.8   pd=41.16   ps=41.16        ; small source cap on the fold node
 XMPC2  o1    vbpc  a2   AVDD sky130_fd_pr__pfet_01v8     w=20  l=0.25 nf=2  ad=5.8   as=5.8   pd=41.16   ps=41.16        ; matches XMPC1
 XMNC1  d1    vbnc  b1   AVSS sky130_fd_pr__nfet_01v8     w=20  l=0.35 nf=2  ad=5.8   as=5.8   pd=41.16   ps=41.16        ; low 1/gm on the fold node

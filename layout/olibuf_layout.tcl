@@ -43,9 +43,9 @@ array set size {
     XMSW2F  {nfet    0.15   10    1}
     XMSW2O  {nfet    0.15   10    1}
     XMN1    {nfet    0.15   2     17}
-    XMSNK   {nfet    0.5    2     25}
+    XMSNK   {nfet    0.5    2     15}
     XMPG    {pfet    0.18   4.67  1}
-    XRZ     {res     1      1.2}
+    XRZ     {res     1      5}
     XCZ     {mim     100    100}
     XT1P    {pfet    0.25   4     1}
     XT1R    {res     0.35   148}

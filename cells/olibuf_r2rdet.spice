@@ -222,8 +222,10 @@ XG6P   sw1 sw1_n AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
 * Power-down
 * ---------------------------------------------------------------------------
 * Feeds and mirror gates go to their rails, the replica levels and the
-* delay nodes to AVSS. OL is held high and EL low, OH low so that EH is high,
-* and so sw1 = sw2 = 0.
+* delay nodes to AVSS, so sw1 = sw2 = 0. OL and OH are held high, the side
+* from which they are slow to leave: after power-down both detectors then
+* only have to fall where IN lies below them, which they do at the full
+* tail current. EL is held low and EH high.
 XPBP   idetp enb AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPBN   idetn enb_n AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.5
@@ -240,7 +242,9 @@ XPOL   OL enb AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPEL   EL enb_n AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPOH   OH enb_n AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
+XPOH   OH enb AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPEH   EH enb AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPK1   KD1 enb_n AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58

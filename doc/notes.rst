@@ -131,6 +131,71 @@ gate referred to AVDD, so the first stage followed AVDD and psrr_1mhz was
 on X referred to AVSS, with a current source into GN and out of GP. The ac
 bench at tt gives 47.5 dB to 51.4 dB with the drawn blocks extracted.
 
+2.13 Quiescent budget
+---------------------
+
+The quiescent current at tt was 785 uA to 816 uA (budget block testbench,
+schematic, before the cut). The 250 uA standing OUT sink and the 150 uA
+second stage of the OTA were the largest lines. The sink is now 150 uA and
+the second stage 100 uA, on a bias branch of its own. The table gives the
+budget after the cut (budget block testbench at tt, schematic), in
+microamperes.
+
+=============  ======  ======  ======  ===========================================
+Block          0.3 V   0.9 V   1.5 V   Main lines
+=============  ======  ======  ======  ===========================================
+olibuf_bias    31.2    31.2    31.2    iotan 10, iosn 10, reference 5, cascode
+                                       generators 2 x 2.5, idetn 1.25
+olibuf_ota     193.9   187.9   178.3   XMPR 10, tail 20, fold 2 x 18, vref 2.5,
+                                       vbnc 2.5, vbpc 2.3, stack 20, XMPXR 5,
+                                       second stage 100
+olibuf_out     242.2   132.7   134.9   MP1 fold 100, local bias 3 x 10, G diode
+                                       2 to 7, MNSF Ib 110 below the hand-off
+olibuf_pass    168.2   290.5   296.3   standing sink 150 plus MPSF 135, or sink
+                                       plus SW2 sink less MNSF below the hand-off
+olibuf_r2rdet  6.5     7.8     7.8     before the faster detectors of 4.11
+Total          642.0   650.1   648.5
+=============  ======  ======  ======  ===========================================
+
+2.14 Local loop after the sink cut
+----------------------------------
+
+With less sink current MPCS has less gm at no load, and the local crossover
+at 0 mA fell to 13 MHz against a global crossover of 10 MHz (38.3 deg at
+ff_hot, 0.3 V, 0 mA in the stability bench). RZ went from 0.77 kOhm to
+2 kOhm and the OTA's nulling resistor from 2 kOhm to 3 kOhm, which cut the
+OTA's lag at the crossover from 105 deg to 114 deg down to 95 deg to 103 deg
+(loop testbench, tt and ff_hot). The larger RZ moved the local crossover at
+2 mA up into the G and fold poles: 43.8 deg at ss_cold, 0.3 V, 2 mA with a
+7.2 pF hold on X. A 12 pF hold made it worse (38.3 deg). A 1:48 G diode gave
+50.7 deg but raised Zout at ss_hot, 1.2 V from 4.2 Ohm to 6.9 Ohm, because
+the diode shunts G at 2 MHz, and was taken back. A 4.5 pF hold with the
+2 kOhm RZ gives 49.0 deg with Zout at 4.16 Ohm (schematic).
+
+2.15 Slow OTA bias at wake-up
+-----------------------------
+
+iotap carried about 2360 um2 of gate (1200 um2 in XMPX alone), about 20 pF
+charged from 10 uA, so X sat near 0.15 V for 0.4 us during PRE and OUT
+overshot by 157 mV at tt. XMPX now has its own 5 uA branch with a short
+diode, and the iotap mirrors are at L = 1 um and 2 um. iotap settles within
+20 mV 131 ns after EN_AMP (wakeup bench at tt with extra saves, schematic).
+
+2.16 Limit cycle after a large kick at no load (open)
+-----------------------------------------------------
+
+At IN 0.3 V and 0 mA (tt, schematic) a 10 pC kick into OUT, 200 mV on the
+50 pF load, starts a limit cycle of about 0.6 V at 5 MHz to 8 MHz, while
+kicks of 2 pC and 5 pC die out. Above IN the only pull-down is the standing
+sink, so OUT falls at about 6 V/us while the OTA drives X towards AVSS. When
+OUT comes back through IN, MNSF stays off until X has slewed back, OUT
+undershoots, and MNSF then takes more than its fold source (up to 380 uA),
+so FN collapses, MP1 cuts off and G falls until MPCS sources more than 1 mA.
+The hand-off bench shows the same cycle where its ramps hand the followers
+to the detectors at 0.3 V and 0 mA. An antiparallel pair of lvt diodes from
+X to OUT did not stop it. A faster pull-down or an X clamp nearer to OUT is
+needed.
+
 3 OTA and bias
 ==============
 
@@ -269,6 +334,25 @@ detector's tails are 5:4, about 2.2 n kT/q. Stronger loads on EL and EH
 7 mV of TL_f at ff_hot, and were taken out again. A hysteresis source of a
 third of a tail unit needs L = 50 um, for which nfet_01v8 has no model, so
 XLH1 and XHH1 stay at L = 20 um and 2/3 of a unit.
+
+4.11 Slow hand-off on the drawn detectors
+-----------------------------------------
+
+On the extracted detectors a threshold crossing by a small overdrive took
+1 us to 2 us to reach SW1 or SW2. OL and OH were driven by 0.625 uA and
+0.5 uA tails and had to slew about 0.7 V to the trip point of the PMOS
+stage, EL and EH fell through a 0.25 uA load, and the interlock capacitors
+discharged at 0.25 uA (about 450 ns). In the offset bench at ss_cold, where
+the reach of MNSF ends at 1.01 V, IN passed that reach before SW1 switched
+MNSF off, both followers fought, and one mismatch sample read 24.5 mV. Every
+tail, hysteresis sink, gain-stage load and interlock sink now runs from
+L = 10 um fingers at two to six times the current, and the detectors draw
+8.4 uA to 14.6 uA. From an IN step to 10 mV past a threshold to the switch
+edge, interlock included, the extracted detectors take 507 ns at ss_cold
+(1264 ns before), but still 1119 ns at tt and 1528 ns at ff_hot on the
+rising side, where only about a tenth of tail A is steered at the threshold.
+The plan's 200 ns needs a regenerative latch or a current comparator after
+the pair (open). The wider mirror rows drew the cell 60,749 um2 wide.
 
 5 Benches
 =========

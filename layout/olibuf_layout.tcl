@@ -152,7 +152,8 @@ array set size {
     XPQH    {nfet    0.5    1     1}
     XPOL    {pfet    0.25   1     1}
     XPEL    {nfet    0.25   1     1}
-    XPOH    {nfet    0.25   1     1}
+    XPOH    {pfet    0.25   1     1}
+    XPEH    {pfet    0.25   1     1}
     XPK1    {nfet    0.25   1     1}
     XPK2    {nfet    0.25   1     1}
     XPLD    {pfet    0.25   1     1}
@@ -875,7 +876,7 @@ proc olibuf_r2rdet {} {
                 XG6N {sw1 sw1_n AVSS} XLHW {OL EL LH} XHHW {OH EH HH}
                 XPBN {idetn enb_n AVSS} XPNS {NSH enb_n AVSS} XPQL {QL enb_n AVSS}
                 XPHN {HN enb_n AVSS} XPQH {QH enb_n AVSS} XPEL {EL enb_n AVSS}
-                XPOH {OH enb_n AVSS} XPK1 {KD1 enb_n AVSS} XPK2 {KD2 enb_n AVSS}}
+                XPK1 {KD1 enb_n AVSS} XPK2 {KD2 enb_n AVSS}}
     set pbias {XBP {idetp idetp AVDD} XFL {QL idetp AVDD} XFN {NSH idetp AVDD}
                XLD {LD LD AVDD} XLM {OL LD AVDD} XHD {HD HD AVDD} XHM {OH HD AVDD}}
     set plogic {XSWH {HT enb_n AVDD} XLS {EL OL AVDD} XHS {EH OH AVDD}
@@ -884,7 +885,8 @@ proc olibuf_r2rdet {} {
                 XG3PA {sw2_n EL AVDD} XG3PB {sw2_n ED1 AVDD} XG4P {sw2 sw2_n AVDD}
                 XG5PA {sw1_n EHB AVDD} XG5PB {sw1_n ELB AVDD} XG5PC {sw1_n ED2 AVDD}
                 XG6P {sw1 sw1_n AVDD} XPBP {idetp enb AVDD} XPOL {OL enb AVDD}
-                XPLD {LD enb AVDD} XPHD {HD enb AVDD}}
+                XPOH {OH enb AVDD} XPEH {EH enb AVDD} XPLD {LD enb AVDD}
+                XPHD {HD enb AVDD}}
 
     channel c0  {}
     channel c1  {idetn SLA SLB LH LH2 AVSS}

@@ -36,6 +36,10 @@ XDUT   AVDD 0 IN OUT IBIAS EN_BIAS EN_AMP PRE CLOSE olibuf_core
 
 .control
 set num_threads=1
+* straight to a 20 us transient operating point: at tt and 0.9 V gmin and
+* source stepping failed, and the default 10 us fallback ended with a time
+* step too small
+optran 0 0 0 100n 20u 0
 save IN OUT VAVDD#branch
 tran 2n 3u
 let iavdd = -i(VAVDD)

@@ -38,10 +38,7 @@ XMN3   nd3   IBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=4   l=2    ad=1.16 as=1.1
 XMNC3  iotap vbnca nd3  AVSS sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58  m=2   ; holds 1 % from AVDD-1.2 V
 XMN4   nd4   IBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=4   l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  m=2   ; iosp 10 uA
 XMNC4  iosp  vbnca nd4  AVSS sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58  m=2   ; as XMNC3
-XMN5A  nd5   IBIAS nd5b AVSS sky130_fd_pr__nfet_01v8 w=4   l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58        ; idetp 1.25 uA, four units in series
-XMN5B  nd5b  IBIAS nd5c AVSS sky130_fd_pr__nfet_01v8 w=4   l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMN5C  nd5c  IBIAS nd5d AVSS sky130_fd_pr__nfet_01v8 w=4   l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMN5D  nd5d  IBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=4   l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMN5   nd5   IBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=4   l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58        ; idetp 5 uA, one unit
 XMNC5  idetp vbnc  nd5  AVSS sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16 as=1.16 pd=8.58  ps=8.58        ; as XMNC3
 
 * ---------------------------------------------------------------------------
@@ -51,10 +48,7 @@ XMP6   pd6   vbp   AVDD AVDD sky130_fd_pr__pfet_01v8 w=10  l=1    ad=2.9  as=2.9
 XMPC6  iotan vbpca pd6  AVDD sky130_fd_pr__pfet_01v8 w=10  l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 m=2   ; holds 1 % up to AVSS+0.9 V
 XMP7   pd7   vbp   AVDD AVDD sky130_fd_pr__pfet_01v8 w=10  l=1    ad=2.9  as=2.9  pd=20.58 ps=20.58 m=2   ; iosn 10 uA
 XMPC7  iosn  vbpca pd7  AVDD sky130_fd_pr__pfet_01v8 w=10  l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58 m=2   ; as XMPC6
-XMP8A  pd8   vbp   pd8b AVDD sky130_fd_pr__pfet_01v8 w=10  l=1    ad=2.9  as=2.9  pd=20.58 ps=20.58       ; idetn 1.25 uA, four units in series
-XMP8B  pd8b  vbp   pd8c AVDD sky130_fd_pr__pfet_01v8 w=10  l=1    ad=2.9  as=2.9  pd=20.58 ps=20.58
-XMP8C  pd8c  vbp   pd8d AVDD sky130_fd_pr__pfet_01v8 w=10  l=1    ad=2.9  as=2.9  pd=20.58 ps=20.58
-XMP8D  pd8d  vbp   AVDD AVDD sky130_fd_pr__pfet_01v8 w=10  l=1    ad=2.9  as=2.9  pd=20.58 ps=20.58
+XMP8   pd8   vbp   AVDD AVDD sky130_fd_pr__pfet_01v8 w=10  l=1    ad=2.9  as=2.9  pd=20.58 ps=20.58       ; idetn 5 uA, one unit
 XMPC8  idetn vbpc  pd8  AVDD sky130_fd_pr__pfet_01v8 w=10  l=0.5  ad=2.9  as=2.9  pd=20.58 ps=20.58       ; as XMPC6
 
 * ---------------------------------------------------------------------------

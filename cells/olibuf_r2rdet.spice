@@ -7,12 +7,15 @@
 * ---------------------------------------------------------------------------
 * Bias
 * ---------------------------------------------------------------------------
-* Both feeds are 1.25 uA. Mirrors use nf, so that mismatch averages over
-* the fingers.
-XBP    idetp idetp AVDD AVDD sky130_fd_pr__pfet_01v8 W=10 L=4 nf=5
-+      ad=2.9 as=2.9 pd=22.9 ps=22.9
-XBN    idetn idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=5 L=10 nf=5
-+      ad=1.45 as=1.45 pd=12.9 ps=12.9
+* Both feeds are 5 uA into diodes four times the size of the 1.25 uA
+* ones, so that the mirror gates (6 pF of L = 10 um gates on idetn) charge
+* in about 0.7 us after power-down (2.7 us at 1.25 uA), and the replica
+* levels and thresholds are in place before PRE. Mirrors use nf, so that
+* mismatch averages over the fingers.
+XBP    idetp idetp AVDD AVDD sky130_fd_pr__pfet_01v8 W=40 L=4 nf=20
++      ad=11.6 as=11.6 pd=91.6 ps=91.6
+XBN    idetn idetn AVSS AVSS sky130_fd_pr__nfet_01v8 W=20 L=10 nf=20
++      ad=5.8 as=5.8 pd=51.6 ps=51.6
 
 * ---------------------------------------------------------------------------
 * Reach replica of MPSF
@@ -46,10 +49,10 @@ XRHH   HT HN AVSS sky130_fd_pr__res_high_po w=0.35 l=47
 XRH0   HN DH0 AVSS sky130_fd_pr__res_high_po w=0.35 l=88
 XRNH   DH0 HN QH QH sky130_fd_pr__nfet_01v8_lvt W=25 L=0.35
 +      ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFN    NSH idetp AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=2
-+      ad=1.16 as=1.16 pd=9.16 ps=9.16
-XDN    NSH NSH AVSS AVSS sky130_fd_pr__nfet_01v8 W=2 L=10 nf=2
-+      ad=0.58 as=0.58 pd=5.16 ps=5.16
+XFN    NSH idetp AVDD AVDD sky130_fd_pr__pfet_01v8 W=16 L=4 nf=8
++      ad=4.64 as=4.64 pd=36.64 ps=36.64
+XDN    NSH NSH AVSS AVSS sky130_fd_pr__nfet_01v8 W=8 L=10 nf=8
++      ad=2.32 as=2.32 pd=20.64 ps=20.64
 XSH    QH NSH AVSS AVSS sky130_fd_pr__nfet_01v8 W=9 L=10 nf=9
 +      ad=2.61 as=2.61 pd=23.22 ps=23.22
 

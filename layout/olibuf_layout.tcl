@@ -75,8 +75,8 @@ array set size {
 # schematic) is drawn as two 5 um fingers, the 15 um references of the high
 # detector as three, for the common-centroid groups.
 array set size {
-    XBP     {pfet    4      2     5}
-    XBN     {nfet    10     1     5}
+    XBP     {pfet    4      2     20}
+    XBN     {nfet    10     1     20}
     XFL     {pfet    4      2     9}
     XRHL    {res     0.35   47}
     XRPL    {pfet    0.15   25    1}
@@ -85,8 +85,8 @@ array set size {
     XRHH    {res     0.35   47}
     XRH0    {res     0.35   88}
     XRNH    {nfetlvt 0.35   25    1}
-    XFN     {pfet    4      2     2}
-    XDN     {nfet    10     1     2}
+    XFN     {pfet    4      2     8}
+    XDN     {nfet    10     1     8}
     XSH     {nfet    10     1     9}
     XLA1    {nfetlvt 4      5     2}
     XLA2    {nfetlvt 4      5     2}

@@ -136,7 +136,7 @@ foreach tag 162 198
   dc Vsink 0.5 1.3 0.05
   let s1 = i(Vstp)/10u
   let s2 = i(Vssp)/10u
-  let s3 = i(Vsdp)/1.25u
+  let s3 = i(Vsdp)/5u
   let lo1 = vecmin(s1)
   let hi1 = vecmax(s1)
   let lo2 = vecmin(s2)
@@ -153,7 +153,7 @@ foreach tag 162 198
   dc Vsrc 0.5 0.9 0.05
   let s4 = i(Vstn)/10u
   let s5 = i(Vssn)/10u
-  let s6 = i(Vsdn)/1.25u
+  let s6 = i(Vsdn)/5u
   let lo4 = vecmin(s4)
   let hi4 = vecmax(s4)
   let lo5 = vecmin(s5)

@@ -147,7 +147,7 @@ echo "head_n = $&head_n"
 * Current and power-down
 * ---------------------------------------------------------------------------
 * The detector's AVDD pin, IN low and IN high, and the power-down copy. The
-* feeds (1.25 uA each) flow from the bias cell's supply and are not in these.
+* feeds (5 uA each) flow from the bias cell's supply and are not in these.
 let idet = -i(VAVDD) * 1e6
 let ipd = -i(VAVDDP) * 1e6
 meas tran iavdd_low_ua avg idet from=2u to=9u

@@ -6,9 +6,9 @@
 
 module olibuf_seq #(
     parameter int SYNC_CYCLES  = 2,
-    parameter int BIAS_CYCLES  = 6,
-    parameter int PRE_CYCLES   = 16,
-    parameter int CLOSE_CYCLES = 12
+    parameter int BIAS_CYCLES  = 20,
+    parameter int PRE_CYCLES   = 13,
+    parameter int CLOSE_CYCLES = 8
 ) (
     input  logic CLK,
     input  logic PD,

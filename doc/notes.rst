@@ -196,6 +196,37 @@ to the detectors at 0.3 V and 0 mA. An antiparallel pair of lvt diodes from
 X to OUT did not stop it. A faster pull-down or an X clamp nearer to OUT is
 needed.
 
+2.17 Detectors undecided after wake-up
+--------------------------------------
+
+After power-down the detectors held OL high and OH low, so with IN above
+TH the high detector had to leave its slow side, and its 6 pF of L = 10 um
+mirror gates on idetn charged from 1.25 uA. SW1 switched MNSF off only
+2.7 us after EN_BIAS at tt, 1.3 us after READY, and the whole-buffer track
+error at tt read 41.4 mV (function bench, extracted). OL and OH are now both
+held high in power-down, the side they are slow to leave, and EH is held
+high so that SW1 stays low. The feeds are 5 uA into diodes four times the
+size, and the bias phase of the sequencer is 20 clock cycles (833 ns at
+24 MHz), with PRE at 13 and CLOSE at 8 cycles so that READY still rises
+before 2 us. The track error is 0.25 mV to 1.85 mV at the five corners and
+wake-up settles in 1.55 us to 1.59 us with at most 0.4 mV of overshoot
+(function and wakeup benches, extracted).
+
+2.18 Hand-off transient at 2 mA (open)
+--------------------------------------
+
+When SW1 or SW2 switches a follower off, Ib leaves its fold at once while
+the follower carries only part of it in the both-on state, so the G node
+takes a current step and OUT moves until both loops have recovered. In the
+offset staircase at tt and 2 mA this reads up to 200 mV for about 150 ns
+where the hand-off meets an IN step, and 35 mV where it lands in the read
+window of a level on its own (sample 3 of six, extracted). The detectors
+switch 0.1 us to 1.5 us after a small overdrive, so the transient can fall
+at any point of a level. Slowing the removal of Ib from the fold (XT1P at
+W = 0.5 um, L = 2 um and XT2N at W = 0.42 um, L = 4 um) made the
+hand-off bench's OUT error 343 mV at 0 mA and 709 mV at 2 mA at tt, against
+47 mV and 37 mV, and was taken back.
+
 3 OTA and bias
 ==============
 

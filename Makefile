@@ -128,13 +128,18 @@ vout-sweep: rtl pex
 	$(SIM) stability --corner $(CORNER) --at vout=$(VOUT_STEPS) | tee records/vout_sweep_$(CORNER).txt
 
 # mismatch, 10 fixed-seed samples: hand-off and offset at the crossed cold
-# corners, wake-up at ss_cold and tt
+# corners, wake-up at ss_cold and tt, each sample's figures listed after
+# the summary
 mismatch: rtl pex
 	mkdir -p records
 	signoff sim signoff/olibuf_crossed.toml handoff offset --corner sf_cold,fs_cold --samples 10 \
 	  --out build/signoff/mismatch_crossed | tee records/mismatch_crossed.txt
+	grep -H '^margin_mv\|^max_abs_mv' build/signoff/mismatch_crossed/spec/*/*_sample_*/post.log \
+	  | sed 's|build/signoff/mismatch_crossed/spec/||; s|/post.log:| |' >> records/mismatch_crossed.txt
 	signoff sim $(CONFIG) wakeup --corner ss_cold,tt --samples 10 \
 	  --out build/signoff/mismatch_wakeup | tee records/mismatch_wakeup.txt
+	grep -H '^settle_us\|^overshoot_mv\|^pre_error_mv' build/signoff/mismatch_wakeup/spec/*/*_sample_*/post.log \
+	  | sed 's|build/signoff/mismatch_wakeup/spec/||; s|/post.log:| |' >> records/mismatch_wakeup.txt
 
 # the shortest testbench of each block once at each crossed corner, the
 # whole buffer's operating point at three levels
@@ -143,7 +148,7 @@ crossed-blocks: rtl pex
 	signoff sim signoff/olibuf_crossed.toml $(PLAIN) --corner $(subst $(space),$(comma),$(CROSSED)) \
 	  --schematic --out build/signoff/crossed_blocks | tee records/crossed_blocks.txt
 	signoff sim signoff/olibuf_crossed.toml op --corner $(subst $(space),$(comma),$(CROSSED)) \
-	  --schematic --at vout=0.3,0.9,1.5 --out build/signoff/crossed_op | tee -a records/crossed_blocks.txt
+	  --schematic --at vout=0.3,0.9,1.3 --out build/signoff/crossed_op | tee -a records/crossed_blocks.txt
 
 clean:
 	rm -rf build

@@ -177,3 +177,78 @@ simulated from their extracted layout.
      - Fix
      - Covered by, and status
 
+   * - DR-11
+     - ss_cold, 1.62 V, 0 and 2 mA. The followers' reaches do not overlap (-21 mV), because the stack needs 1.647 V.
+     - high
+     - Followers in weak inversion near 0.1 uA/um, gate drivers with 0.1 V of headroom, and thresholds from reach replicas.
+     - handoff at every locked corner and crossed corner prints both reaches at 0 and 2 mA. The overlap at ss_cold is 0.938 V to 1.012 V at 0 mA, and the least margin is 6.2 mV at ss_cold and 9.1 mV at ss_cold_fast_passives. Closed.
+   * - DR-12
+     - tt, 1.3 V, 0 mA. The global loop limit-cycles, because the stage pole at no load sits on the global crossover.
+     - high
+     - A standing OUT sink of 150 uA, the G network RZ and CZ, and an OTA crossover of 8 MHz to 15 MHz.
+     - stability at 0, 1 and 2 mA with a closed-loop kick at each point. The global margin at 0 mA is 45.9 deg or more at every point, and the kick damping at 0 mA is 0.13 or more. The least margin of the row is 43.5 deg (local loop at 1 mA, ss_cold, 0.3 V), so the row stays open.
+   * - DR-13
+     - tt, 1.3 V, 1 mA. A hold capacitor on GP fed through a 10 uA diode puts a 9 MHz to 11 MHz pole into the global path.
+     - high
+     - The hold capacitors to AVSS are removed and a 5 pF capacitor bypasses each bias diode, with a 20 uA stack.
+     - stability at 1.3 V: 55.3 deg or more. function and wakeup settle without ringing (track error 1.9 mV or less). Closed.
+   * - DR-14
+     - The local loop broken at G with MPSF alone has right-half-plane poles, so its readings were not margins.
+     - high
+     - The local loop is broken at G with the global loop held open at AC, the global loop at the OTA's inverting input with the local loop closed, and a reading of the global loop counts only where the local loop is stable. A closed-loop kick is printed beside each margin.
+     - stability prints global_valid and kick_zeta at every load. Closed.
+   * - DR-15
+     - The OTA lags 104 deg to 122 deg at the crossover, a second pole at 1.7 to 4 f_c.
+     - medium
+     - NMOS second stage at 100 uA with a 3 kOhm nulling resistor.
+     - The loop testbench reads 95 deg to 103 deg of OTA lag at the crossover at tt and ff_hot (schematic), which puts the second pole at 3 f_c or more there. It was not run at the other corners.
+   * - DR-16
+     - wakeup at tt: OUT falls to 0.19 V during PRE, and the replica error at the end of PRE is 14 mV to 42 mV.
+     - high
+     - The OTA's bias node drives short mirror gates, the detectors' feeds are 5 uA, and the bias phase is 20 clock cycles.
+     - wakeup settles in 1.55 us to 1.59 us with at most 0.4 mV of overshoot at every corner (rows met). The replica error at the end of PRE is -7 mV at ss_cold and -23 mV to -61 mV at the other corners, OUT below X, against the 8 mV target, because MPSF at L = 0.15 um sees a larger drain voltage than MPD. Open for the replica error.
+   * - DR-17
+     - function: the figure averages OUT-IN over 200 ns and hides a ring.
+     - medium
+     - The figure is the largest magnitude of OUT-IN over each window.
+     - Unit test on a ringing signal of known amplitude (tests/test_measure.py). Closed.
+   * - DR-18
+     - A fresh machine stops at the plot of the main command.
+     - medium
+     - make run and make test install the Python packages they use, and .ci/run runs both.
+     - The CI run of the closing commit in a fresh clone with an empty HOME. Closed.
+   * - DR-19
+     - stability and offset end in errors at ss_cold and ff_cold, with no operating point.
+     - medium
+     - The stability and quiescent-current decks go straight to a transient operating point, and every run is bounded to 5 minutes.
+     - The CI run prints a figure for every row at every corner and sample. Closed.
+   * - DR-20
+     - The detectors are differential pairs, not the specification's current-starved inverter-threshold detectors.
+     - medium
+     - The differential form is kept. Inverter detectors with replica-derived trip points gave hand-off margins of -31 mV at ss_cold and -95 mV at sf_cold at 0 mA, because an inverter's trip point follows the NMOS and PMOS thresholds against each other and not the followers' reaches.
+     - handoff at every locked and crossed corner: 6.2 mV or more. Closed with the recorded case.
+   * - DR-21
+     - ss_hot, 1.2 V, 1 mA: Zout of 5.4 ohm with a crossover of 8 MHz.
+     - high
+     - The stage admittance and the OTA crossover were raised together (section 2 of the design notes).
+     - zout_2mhz at every corner and level: 4.50 ohm at ss_hot, 1.2 V, the worst. Closed.
+   * - DR-22
+     - 2 mA: without a hold capacitor the follower gate pole at 41 MHz to 61 MHz lies under the local crossover.
+     - high
+     - A 5 pF capacitor across each bias diode holds the gates up to the local crossover.
+     - stability, local loop at 2 mA: 45.6 deg or more at every corner. Closed.
+   * - DR-23
+     - ss_hot, 0.5 V, 0 mA: meeting the light-load relation with the OUT sink alone would take the quiescent current to about 900 uA.
+     - medium
+     - The budget is drawn line by line (design notes, section 2.13), with a 150 uA sink and a 100 uA second stage.
+     - iq at tt: 654 uA to 667 uA. Closed.
+   * - DR-24
+     - ss_cold: the overlap of 51 mV at real drain voltages and loads does not hold two detectors with 20 mV of hysteresis and a both-on gap.
+     - high
+     - Detector pairs of 40 um2, an interlock that keeps the followers from being off together, and tails placed for the narrow corners.
+     - handoff at every locked and crossed corner: 6.2 mV or more; ``make mismatch`` records the hand-off at sf_cold and fs_cold with 10 samples. The replicas are single fingers of 3.75 um2 and 8.75 um2, the band between the thresholds has both followers on, and the hysteresis seen on the buffer is 27 mV at ss_cold, part of it the detectors' lag on the bench's ramp. Open for these three points.
+   * - DR-25
+     - psrr_1mhz of 21 dB to 24 dB, which follows f/f_c with a PMOS second stage on AVDD.
+     - high
+     - NMOS second stage referred to AVSS with a current source on GN.
+     - psrr_1mhz at every corner and level: 43.1 dB or more. Closed.

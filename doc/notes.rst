@@ -225,7 +225,7 @@ switch 0.1 us to 1.5 us after a small overdrive, so the transient can fall
 at any point of a level. Slowing the removal of Ib from the fold (XT1P at
 W = 0.5 um, L = 2 um and XT2N at W = 0.42 um, L = 4 um) made the
 hand-off bench's OUT error 343 mV at 0 mA and 709 mV at 2 mA at tt, against
-47 mV and 37 mV, and was taken back.
+47 mV and 37 mV (schematic), and was taken back.
 
 3 OTA and bias
 ==============
@@ -487,3 +487,63 @@ Extraction renumbers the devices of the drawn blocks, so a probe such as
 the follower current by device name has no value there. The hand-off bench
 prints the follower gate drives from the stage's ports instead, and the
 block testbenches, which probe devices by name, run on the schematics.
+
+6 Rows not met
+==============
+
+Two rows of the specification stay unmet after three attempts each. Every
+figure below comes from the sign-off benches with the output stage, the pass
+device and the detectors extracted and the other blocks on their schematics,
+unless a line says otherwise.
+
+6.1 Offset
+----------
+
+The row takes 3 sigma of 30 mismatch samples of the largest magnitude of OUT-IN over a
+staircase of 33 levels at 2 mA (limit 8 mV).
+
+1. Staircase dwell from 0.3 us to 0.45 us a level, on the first reworked
+   stage before the blocks were drawn: 6.43 mV at tt (schematic).
+2. Output stage and OTA reworked, blocks drawn and extracted: 199.3 mV at
+   ss_cold, with the detectors switching 1 us to 2 us after a threshold
+   crossing, so that IN passed the reach of MNSF before SW1 switched.
+3. Detector tails, loads and interlock sinks at two to six times the
+   current: 56.2 mV in one of four samples at ss_cold, 2.5 mV to 5.5 mV in
+   the other three (four-sample run).
+4. Detector outputs held high in power-down, 5 uA feeds and a longer bias
+   phase: 131.7 mV at tt, 36.4 mV at ss_cold, 116.3 mV at ss_hot, 32.7 mV at
+   ff_cold and 77.9 mV at ff_hot (the best so far, sign-off run of the
+   closing commit).
+
+In attempt 4 every sample has two levels on which a hand-off happens. On the
+other levels, where OUT moves by less than 10 mV after the first 150 ns, the
+worst error over all samples is 4.4 mV at tt, 4.0 mV at ss_cold, 5.1 mV at
+ss_hot, 4.2 mV at ff_cold and 8.0 mV at ff_hot (the same runs, read with
+staircase_errors). The row is set by the hand-off transient of section 2.18,
+not by the input pair.
+
+6.2 Stability
+-------------
+
+The row takes the least valid margin of the local and global loops at 0, 1
+and 2 mA at four levels (limit 45 deg).
+
+1. G resistor XRZ of 2 kOhm with a 4.5 pF hold on X: 43.5 deg at ss_cold
+   0.3 V, 43.6 deg at 0.7 V and 44.3 deg at 0.9 V, all in the local loop at
+   1 mA, and 44.6 deg at ff_cold 0.3 V. Every other point is 45.9 deg or
+   more (sign-off run of the closing commit). The same circuit on its
+   schematics gave 49.0 deg or more.
+2. XRZ of 1.6 kOhm: 46.2 deg at ss_cold 0.3 V, 47.4 deg at ff_cold 0.3 V,
+   47.7 deg at ff_hot 0.3 V, but 40.1 deg at ff_cold 0.9 V in the global
+   loop at 0 mA (seven points run).
+3. XRZ of 1.8 kOhm: 44.7 deg at ss_cold 0.3 V and 43.1 deg at ff_cold
+   0.9 V (four points run).
+
+A smaller RZ lowers the local crossover at 1 mA, where the G and fold poles
+cost phase at the cold corners, but it also lowers the stage admittance at
+no load, which the global loop needs at the fast corners. On the schematic a
+1:48 G diode and a 12 pF hold on X were also tried (section 2.14). XRZ stays
+at 2 kOhm, the best of the three. The kick damping printed beside each margin
+is 0.13 to 0.19 at 0 mA where MNSF works alone, which is less than the
+margins suggest.
+

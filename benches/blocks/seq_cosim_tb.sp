@@ -15,13 +15,13 @@ VAVSS AVSS 0 0
 * ---------------------------------------------------------------------------
 * PD and CLK
 * ---------------------------------------------------------------------------
-* PD falls at 100 ns for a full wake-up, is high from 1.70 us to 1.90 us
-* (during READY) and from 2.45 us to 2.65 us (during PRE), then stays low for a
+* PD falls at 100 ns for a full wake-up, is high from 2.20 us to 2.40 us
+* (during READY) and from 3.62 us to 3.82 us (during PRE), then stays low for a
 * third wake-up. Each PD rise lies about half a cycle away from a clock edge.
 * The logic runs in one analysis only, since Icarus cannot be started again
 * in the same ngspice process.
-VPD pd_src 0 PWL(0 {dvdd} 100n {dvdd} 100.5n 0 1700n 0 1700.5n {dvdd} 1900n {dvdd} 1900.5n 0
-+ 2450n 0 2450.5n {dvdd} 2650n {dvdd} 2650.5n 0)
+VPD pd_src 0 PWL(0 {dvdd} 100n {dvdd} 100.5n 0 2200n 0 2200.5n {dvdd} 2400n {dvdd} 2400.5n 0
++ 3620n 0 3620.5n {dvdd} 3820n {dvdd} 3820.5n 0)
 RPD pd_src pd_in 1k
 CPD pd_in 0 10f
 
@@ -46,7 +46,7 @@ CCLSN  cls_n AVSS 100f
 .control
 set num_threads=1
 save AVDD pd_in EN_BIAS EN_AMP PRE CLOSE READY enb ena pch cls
-tran 0.1n 4.3u
+tran 0.1n 6.2u
 
 let logic  = 0.5*vecmax(v(pd_in))
 let analog = 0.5*vecmax(v(AVDD))
@@ -133,16 +133,16 @@ echo "pre_cycles = $&pre_cycles"
 echo "clear_pre_ns = $&clear_pre_ns"
 
 * Every output while PD is high
-meas tran bias_high max v(EN_BIAS) from=1.702u to=1.9u
-meas tran amp_high  max v(EN_AMP)  from=1.702u to=1.9u
-meas tran pre_high  max v(PRE)     from=1.702u to=1.9u
-meas tran cls_high  max v(CLOSE)   from=1.702u to=1.9u
-meas tran rdy_high  max v(READY)   from=1.702u to=1.9u
-meas tran bias_pre  max v(EN_BIAS) from=2.452u to=2.65u
-meas tran amp_pre   max v(EN_AMP)  from=2.452u to=2.65u
-meas tran pre_pre   max v(PRE)     from=2.452u to=2.65u
-meas tran cls_pre   max v(CLOSE)   from=2.452u to=2.65u
-meas tran rdy_pre   max v(READY)   from=2.452u to=2.65u
+meas tran bias_high max v(EN_BIAS) from=2.202u to=2.4u
+meas tran amp_high  max v(EN_AMP)  from=2.202u to=2.4u
+meas tran pre_high  max v(PRE)     from=2.202u to=2.4u
+meas tran cls_high  max v(CLOSE)   from=2.202u to=2.4u
+meas tran rdy_high  max v(READY)   from=2.202u to=2.4u
+meas tran bias_pre  max v(EN_BIAS) from=3.622u to=3.82u
+meas tran amp_pre   max v(EN_AMP)  from=3.622u to=3.82u
+meas tran pre_pre   max v(PRE)     from=3.622u to=3.82u
+meas tran cls_pre   max v(CLOSE)   from=3.622u to=3.82u
+meas tran rdy_pre   max v(READY)   from=3.622u to=3.82u
 let held = vector(10)
 let held[0] = bias_high
 let held[1] = amp_high

@@ -33,37 +33,64 @@ The signal runs from IN through the OTA and the output stage to OUT.
 
 ## 2 Results
 
-The figures below come from the schematic (no block is drawn yet). They come
-from one CI run: `signoff run signoff/olibuf.toml` as called by `make test`
-from `.ci/run` in a fresh clone with an empty HOME on 2026-12-20, at every
-corner of the locked limits, with 30 mismatch samples for offset. Its verdict
-was SIGNOFF OPEN, with every failed row on signoff/pending, which gives the
-reason for each. The run took about 12 minutes on 8 cores.
+The figures below come from the sign-off runs of `make test` (`signoff run`
+on signoff/olibuf.toml, signoff/olibuf_crossed.toml and
+signoff/olibuf_drawn.toml) on the closing commit of 2026-12-21, at every
+corner of the locked limits, with 30 mismatch samples for offset. In every
+run the output stage, the pass device and the detectors are simulated from
+the extraction of their layout ("extracted" below), and the OTA, bias, level
+control and precharge from their schematics. The verdicts were SIGNOFF OPEN
+for olibuf and olibuf_drawn and SIGNOFF PASS for olibuf_crossed, with every
+failed item on signoff/pending, which gives the reason for each.
 
-| Row | Limit | Typical (tt) | Worst (corner) | Status |
-|---|---|---|---|---|
-| function_tt, track error | 8 mV | 0.40 mV | | met |
-| function, track error | 8 mV | 0.40 mV | 1.01 mV (ff_cold) | met |
-| zout_2mhz at 1 mA | 5 ohm | 1.22 to 3.34 ohm | 5.54 ohm (ss_hot, 1.2 V) | pending |
-| load_step | 60 mV | 15 to 80 mV | 89 mV (ss_hot, 1.2 V) | pending |
-| psrr_1mhz | 26 dB | 23.2 to 23.6 dB | 20.0 dB (ss_hot, 0.9 V) | pending |
-| offset, 3 sigma of 30 | 8 mV | 120 mV | 236 mV (ss_cold) | pending |
-| wakeup_settle | 2 us | 2.25 us | 2.25 us (tt) | pending |
-| wakeup_overshoot | 20 mV | 29.8 mV | 29.8 mV (tt) | pending |
-| iq | 700 uA | 514 to 532 uA | | met |
-| ipd | 1 uA | | 0.0017 uA (ff_hot) | met |
-| handoff margin | 0 mV | 179 mV | -62.6 mV (ss_cold) | pending |
-| stability | 45 deg | -44 to 35 deg | -69 deg (ff_hot, 1.3 V), no operating point at ss_cold and ff_cold 0.3 V and 0.7 V | pending |
-| psrr_10khz (stretch) | 50 dB | 56 to 63 dB | 51.8 dB (ss_cold, 0.5 V) | met |
-| noise (stretch) | 60 uVrms | 30 to 42 uVrms | 47 uVrms (ff_hot, 0.5 V) | met |
+| Row | Limit | Typical (tt) | Worst (corner) | Netlist | Status |
+|---|---|---|---|---|---|
+| function_tt, track error | 8 mV | 0.57 mV | | extracted | met |
+| function, track error | 8 mV | 0.57 mV | 1.85 mV (ff_hot) | extracted | met |
+| function_crossed | 8 mV | | 1.84 mV (ff_hot_low) | extracted | met |
+| zout_2mhz at 1 mA | 5 ohm | 1.71 to 2.58 ohm | 4.50 ohm (ss_hot, 1.2 V) | extracted | met |
+| load_step | 60 mV | 14.8 to 19.7 mV | 29.4 mV (ss_hot, 1.2 V) | extracted | met |
+| psrr_1mhz | 26 dB | 45.4 to 49.8 dB | 43.1 dB (ss_cold, 1.2 V) | extracted | met |
+| offset, 3 sigma of 30 | 8 mV | 131.7 mV | 131.7 mV (tt) | extracted | pending |
+| wakeup_settle | 2 us | 1.57 us | 1.59 us (ss_hot) | extracted | met |
+| wakeup_overshoot | 20 mV | 0.02 mV | 0.36 mV (ff_hot) | extracted | met |
+| iq | 700 uA | 654 to 667 uA | | extracted | met |
+| ipd | 1 uA | | 0.0031 uA (ff_hot) | extracted | met |
+| handoff margin | 0 mV | 63.9 mV | 6.2 mV (ss_cold) | extracted | met |
+| handoff_crossed margin | 0 mV | | 9.1 mV (ss_cold_fast_passives) | extracted | met |
+| stability | 45 deg | 46.0 to 60.3 deg | 43.5 deg (ss_cold, 0.3 V) | extracted | pending |
+| psrr_10khz (stretch) | 50 dB | 84.0 to 89.4 dB | 73.5 dB (ss_hot, 0.5 V) | extracted | met |
+| noise (stretch) | 60 uVrms | 33.7 to 46.4 uVrms | 50.6 uVrms (ff_hot, 0.5 V) | extracted | met |
+| outstage_zout_2mhz (drawn) | 5 ohm | 1.71 to 2.58 ohm | 4.50 ohm (ss_hot, 1.2 V) | extracted | pending |
+| pass_load_step (drawn) | 60 mV | 14.8 to 19.7 mV | 29.4 mV (ss_hot, 1.2 V) | extracted | pending |
+| r2rdet_handoff (drawn) | 0 mV | 63.9 mV | 6.2 mV (ss_cold) | extracted | pending |
+
+The offset row is set by the transient of a hand-off at 2 mA, which the
+detectors let fall anywhere in a level of the staircase; on the other levels
+the error is 8 mV or less at every corner. The three rows of the drawn
+configuration are met, but stay open until the undrawn blocks have a layout.
+The design notes give the attempts at each unmet row.
+
+The drawn blocks pass DRC and LVS. The table gives their areas.
+
+| Block | Area | Picture |
+|---|---|---|
+| olibuf_outstage | 43,395 um2 | doc/layout_olibuf_outstage.png |
+| olibuf_pass | 694 um2 | doc/layout_olibuf_pass.png |
+| olibuf_r2rdet | 90,402 um2 | doc/layout_olibuf_r2rdet.png |
+
+![Output stage layout](doc/layout_olibuf_outstage.png)
+
+![Pass device layout](doc/layout_olibuf_pass.png)
+
+![Detector layout](doc/layout_olibuf_r2rdet.png)
 
 The main job at typical (`make run`, which runs `signoff sim
-signoff/olibuf.toml function --corner tt`) gives the plot below, from the
-schematic: the buffer wakes up under its sequencer, then follows IN with 1 mA
-and 50 pF. OUT rings after
-the step to AVDD-0.3 V, where MPSF works alone (see the design notes).
+signoff/olibuf.toml function --corner tt`) gives the plot below, with the
+drawn blocks extracted: the buffer wakes up under its sequencer, then follows
+IN with 1 mA and 50 pF.
 
-![Whole buffer at tt, schematic](doc/function_tt.png)
+![Whole buffer at tt, drawn blocks extracted](doc/function_tt.png)
 
 ## 3 Tools
 

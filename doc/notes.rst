@@ -538,12 +538,17 @@ and 2 mA at four levels (limit 45 deg).
    loop at 0 mA (seven points run).
 3. XRZ of 1.8 kOhm: 44.7 deg at ss_cold 0.3 V and 43.1 deg at ff_cold
    0.9 V (four points run).
+4. XRZ of 2 kOhm with a 6.1 pF hold on X: 46.3 deg at ss_cold 0.3 V,
+   45.4 deg at ss_cold 0.9 V and 48.2 deg at ff_cold 0.3 V, but 43.7 deg at
+   ff_cold 0.9 V in the global loop at 0 mA (six points run).
 
 A smaller RZ lowers the local crossover at 1 mA, where the G and fold poles
-cost phase at the cold corners, but it also lowers the stage admittance at
-no load, which the global loop needs at the fast corners. On the schematic a
-1:48 G diode and a 12 pF hold on X were also tried (section 2.14). XRZ stays
-at 2 kOhm, the best of the three. The kick damping printed beside each margin
-is 0.13 to 0.19 at 0 mA where MNSF works alone, which is less than the
-margins suggest.
+cost phase at the cold corners, and a larger hold on X keeps the follower
+gates steadier there. The first lowers the stage admittance at no load and
+the second adds lag to the OTA, and the global loop at ff_cold, where the
+OTA crosses over at 15 MHz, has no phase to spare for either. On the
+schematic a 1:48 G diode and a 12 pF hold on X were also tried (section
+2.14). XRZ stays at 2 kOhm and the hold at 4.5 pF, the best least margin of
+the four. The kick damping printed beside each margin is 0.13 to 0.19 at
+0 mA where MNSF works alone, which is less than the margins suggest.
 

@@ -4,6 +4,8 @@
 
 `timescale 1ns / 1ps
 
+// The bias phase is long because the hand-off detectors need about 0.8 us
+// at ss, -40 C to charge their mirror gates and decide before PRE drives OUT.
 module olibuf_seq #(
     parameter int SYNC_CYCLES  = 2,
     parameter int BIAS_CYCLES  = 20,

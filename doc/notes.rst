@@ -227,6 +227,16 @@ W = 0.5 um, L = 2 um and XT2N at W = 0.42 um, L = 4 um) made the
 hand-off bench's OUT error 343 mV at 0 mA and 709 mV at 2 mA at tt, against
 47 mV and 37 mV (schematic), and was taken back.
 
+2.19 Wake-up at no load (open)
+------------------------------
+
+With no load during wake-up, OUT floats near 1.4 V in power-down, and when
+EN_AMP releases G from its clamp MPCS turns on before the loops hold it, so
+OUT rises to about 1.7 V before the 150 uA sink brings it down to IN about
+0.3 us later (function bench at tt, IN 0.9 V, extracted). The wake-up row,
+at 1 mA, sees none of it. A G release that follows the local loop, or a
+sink that is stronger during PRE, would remove it.
+
 3 OTA and bias
 ==============
 

@@ -42,7 +42,7 @@ def main(argv):
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
 
-    figure.suptitle(os.path.basename(argv[2]).replace(".png", "") + ", schematic", fontsize=9)
+    figure.suptitle(os.path.basename(argv[2]).replace(".png", "") + ", drawn blocks extracted", fontsize=9)
     figure.tight_layout()
     figure.savefig(argv[2], dpi=80)
     return 0

@@ -41,7 +41,10 @@ run the output stage, the pass device and the detectors are simulated from
 the extraction of their layout ("extracted" below), and the OTA, bias, level
 control and precharge from their schematics. The verdicts were SIGNOFF OPEN
 for olibuf and olibuf_drawn and SIGNOFF PASS for olibuf_crossed, with every
-failed item on signoff/pending, which gives the reason for each.
+failed item on signoff/pending, which gives the reason for each. The whole
+of .ci/run, in a fresh clone with an empty HOME, took 16.8 minutes on 8
+cores and 99 CPU-minutes, and no single simulation ran longer than about
+80 s.
 
 | Row | Limit | Typical (tt) | Worst (corner) | Netlist | Status |
 |---|---|---|---|---|---|

@@ -45,8 +45,9 @@ The first review produced ten findings, six of them high.
      - SW2 connects an NMOS sink of Ib on OUT while MPSF is off.
      - stability at 0.3 V and 0 mA at every corner. The make target
        ``kicks`` applies 5 pC of each sign at IN 0.3 V and 0 mA. Its record
-       at tt (records/kicks_tt.txt) finds a limit cycle until the negative
-       kick, so the finding is still open.
+       at tt (records/kicks_tt.txt) recovers within 0.11 us after each kick.
+       A 10 pC kick still starts a limit cycle (design notes, section 2.16),
+       so the finding stays open for large kicks.
    * - DR-3
      - tt, OUT 1.3 V or 0.9 V, 0 mA. The diode load makes the G pole fall
        with the MPCS current while the local crossover stays high.
@@ -63,9 +64,9 @@ The first review produced ten findings, six of them high.
        includes 0.7 V.
      - stability at 0.3, 0.7, 0.9 and 1.3 V at every corner. The make
        target ``vout-sweep`` runs stability in 50 mV steps. Its record at
-       tt (records/vout_sweep_tt.txt) reads 12 deg to 36 deg below 1.05 V
-       and -46 deg to -30 deg above, with no figure at 0.75 V, so the
-       finding is still open.
+       tt (records/vout_sweep_tt.txt) reads 45.8 deg to 61.8 deg at every
+       step but 0.85 V, inside the band where both followers are on, which
+       reads 40.6 deg, so the finding is still open.
    * - DR-5
      - ss_cold, 1.62 V, IN 0.8 V to 0.9 V. Body effect on rail-tied wells
        turns the overlap of the followers into a gap of about 200 mV.
@@ -84,8 +85,9 @@ The first review produced ten findings, six of them high.
        2 mA. The load moves each reach by about 20 mV.
      - medium
      - Margins are taken at the load that is worst for each follower.
-     - handoff at 0 and 2 mA at every corner. The mismatch samples of the
-       hand-off are left for the corner closing.
+     - handoff at 0 and 2 mA at every corner. ``make mismatch`` records
+       10 samples at sf_cold (25.4 mV to 43.1 mV of margin) and fs_cold
+       (47.9 mV to 62.8 mV).
    * - DR-8
      - ipd at ff_hot with the bench's 10 uA still driven into a released
        IBIAS pin.
@@ -100,8 +102,9 @@ The first review produced ten findings, six of them high.
      - medium
      - Replica error held to 8 mV or less with OUT below X.
      - wakeup prints the error at the end of PRE beside settle_us and
-       overshoot_mv: -14 mV to -42 mV over the corners, still open. The
-       mismatch samples are left for the corner closing.
+       overshoot_mv: -7 mV at ss_cold to -61 mV at ff_hot, OUT below X,
+       still open (DR-16). ``make mismatch`` records 10 samples at ss_cold
+       and tt.
    * - DR-10
      - offset row with 30 samples. Pairs of 40 um2 give 1.2 mV to 1.7 mV of
        sigma, which lands the row at 6 mV to 7.5 mV.
@@ -128,17 +131,17 @@ simulation that was run for each.
      - tt, IN 0.3 V, 0 mA. MPCS carries only about 60 uA, so the local loop
        is slower than the global loop and 45 deg cannot be held.
      - high
-     - A standing OUT sink of about 110 uA in every on state. Still open:
-       at tt and 0 mA both loops keep only 15 deg to 40 deg, and at IN
-       0.3 V the kicks run finds a limit cycle.
+     - A standing OUT sink of 150 uA in every on state. At 0 mA the local
+       margin is 51 deg or more and the global margin 45.9 deg or more at
+       every corner, and the kicks run recovers. Closed.
      - stability at 0 mA at every vout and corner; ``make kicks``.
    * - R-2
      - sf, -40 C, 1.62 V, 2 mA. A PMOS threshold fast against a slow NMOS
        moves TH_r past the reach of MNSF.
      - high
-     - Still open. The output stage's block testbench at sf and fs, -40 C,
-       1.62 V finds no overlap of the followers at all (see the design
-       notes), so no threshold can be placed.
+     - Followers in weak inversion and replica thresholds. The crossed
+       configuration's hand-off row reads 37.2 mV at sf_cold and 58.5 mV at
+       fs_cold. Closed.
      - handoff and offset at the crossed corners, run outside CI with the
        corner closing.
    * - R-3
@@ -146,7 +149,8 @@ simulation that was run for each.
        alone reads the wrong gain, and the shared loop may miss 45 deg.
      - high
      - The local loop is broken at the gate of MPCS, which both followers
-       share. Still open at ss_cold, where the followers do not overlap.
+       share. At ss_cold the local margin at 2 mA is 45.6 deg or more, and
+       at 1 mA it is 43.5 deg, which keeps the stability row open.
      - stability breaks the local loop at the gate of MPCS.
    * - R-4
      - ff_hot, 1.98 V, PD high. Clamps of GN to AVSS and GP to AVDD

@@ -6,11 +6,14 @@ olibuf design notes
 =========
 
 Each design failure met while building olibuf is kept here with its cause and
-its fix. Every figure comes from a schematic simulation at the corner named.
-Figures of a block testbench (benches/blocks) come from plain ngspice runs
-with nominal resistors and capacitors; the others come from the benches of
-the sign-off configuration, run by the sign-off tool. Entries marked open are
-not fixed and stand on the pending list of the sign-off configuration.
+its fix, at the corner named. Figures of a block testbench (benches/blocks)
+come from runs on the schematics through ``signoff sim``. Figures of the
+sign-off benches come from the schematics up to the drawing of the output
+stage, pass device and detectors (sections 2.1 to 2.12, 3 and 4.1 to 4.8
+unless they say otherwise), and from then on from those three blocks
+extracted and the others on their schematics. Entries marked open are not
+fixed. The unmet rows stand on the pending list of the sign-off
+configuration, and section 6 gives their attempts.
 
 2 Output stage and loops
 ========================
@@ -51,8 +54,8 @@ had slewed down at the stack current. Ib now leaves the fold at once and
 returns over about 120 ns (SW1) and 170 ns (SW2). The worst step left in the
 block testbench is 36 mV.
 
-2.5 Local loop resonance with MPSF alone (open)
------------------------------------------------
+2.5 Local loop resonance with MPSF alone
+----------------------------------------
 
 At tt with SW1 closed (OUT above about 1.05 V) the local loop, broken at the
 gate of MPCS in the stability bench, shows a resonance between 6 MHz and
@@ -62,14 +65,19 @@ ramp shows OUT up to 80 mV above IN, and the whole-buffer run rings for about
 a microsecond after IN steps to 1.5 V. The block testbench had shown 58 deg to
 75 deg because it held X with an ideal source, so the follower gates were
 held. In the whole circuit GN, X and GP hang on the OTA's second stage.
+The bypass capacitors across the bias diodes and the NMOS second stage
+removed it: the stability bench reads 53.7 deg or more at 1.3 V at every
+corner.
 
-2.6 Light-load phase margin (open)
-----------------------------------
+2.6 Light-load phase margin
+---------------------------
 
 At 0 mA both loops cross near 15 MHz with 15 deg to 40 deg of margin at tt
 in the stability bench.
 MPCS then carries only the standing OUT sink and the follower difference, so
-the local loop is slow.
+the local loop is slow. With the 150 uA sink, the 2 kOhm G resistor and the
+reworked OTA, the margins at 0 mA are 45.9 deg (global) and 51 deg (local)
+or more at every corner.
 
 2.7 Replica error in precharge (open)
 -------------------------------------
@@ -84,8 +92,8 @@ ff_cold and 33 mV at ff_hot, with OUT below X. A ratio change moves every
 corner alike and cannot close a spread of 28 mV. A longer MPSF, or a cascode
 that holds its drain near GP, would remove it.
 
-2.8 Limit cycle at IN 0.3 V and no load (open)
------------------------------------------------
+2.8 Limit cycle at IN 0.3 V and no load
+---------------------------------------
 
 The kicks run (``make kicks``, tt) starts in a large-signal oscillation of
 OUT between 0.17 V and 0.57 V at about 5 MHz, with MPSF off and the switched
@@ -93,15 +101,21 @@ sink on. The negative 5 pC kick at 3 us knocks it into its stable point, after
 which OUT holds 0.300 V. The stability bench reads 19 deg at that level, and
 at ss_cold and ff_cold the operating point of 0.3 V and 0.7 V cannot be found
 at all.
+On the reworked circuit the kicks run recovers within 0.11 us after 5 pC
+of each sign, and every level finds its operating point. A 10 pC kick
+still starts a cycle (section 2.16).
 
-2.9 No follower overlap at the cold slow corners (open)
--------------------------------------------------------
+2.9 No follower overlap at the cold slow corners
+------------------------------------------------
 
 The kit's pfet_01v8 needs about 1 V of Vsg at ss, -40 C at useful current
 densities, so MPSF reaches down only to 1.04 V at ss_cold, above the 0.90 V
 reach of MNSF (block testbench). No threshold can then lie inside an overlap.
 The plan's reach budget assumed about 0.6 V of Vsg for MPSF. The same gap
 appears at the crossed corners sf and fs at -40 C and 1.62 V.
+With the followers in weak inversion and drivers of 0.1 V headroom the
+overlap at ss_cold is 0.938 V to 1.012 V at 0 mA (hand-off bench), and the
+thresholds sit inside it at every locked and crossed corner.
 
 2.10 Fold source cut off by a load step
 ---------------------------------------

@@ -35,7 +35,7 @@ The signal runs from IN through the OTA and the output stage to OUT.
 
 The figures below come from the sign-off runs of `make test` (`signoff run`
 on signoff/olibuf.toml, signoff/olibuf_crossed.toml and
-signoff/olibuf_drawn.toml) on the closing commit of 2026-12-21, at every
+signoff/olibuf_drawn.toml) in the CI run of 2026-12-21, at every
 corner of the locked limits, with 30 mismatch samples for offset. In every
 run the output stage, the pass device and the detectors are simulated from
 the extraction of their layout ("extracted" below), and the OTA, bias, level

@@ -36,6 +36,8 @@ XDUT   AVDD 0 IN OUT IBIAS EN_BIAS EN_AMP PRE CLOSE olibuf_core
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save OUT
 op
 
@@ -44,6 +46,7 @@ ac dec 20 1k 100meg
 meas ac zout find vm(OUT) at=2meg
 let zout_2mhz_ohm = zout
 echo "zout_2mhz_ohm = $&zout_2mhz_ohm"
+wrdata zout.dat v(OUT)
 
 * supply rejection
 alter @ITEST[acmag] = 0
@@ -56,6 +59,7 @@ let psrr_1mhz_db = -20 * log10(g1meg)
 let psrr_10khz_db = -20 * log10(g10k)
 echo "psrr_1mhz_db = $&psrr_1mhz_db"
 echo "psrr_10khz_db = $&psrr_10khz_db"
+wrdata psrr.dat v(OUT)
 alter @VAVDD[acmag] = 0
 
 * output noise from 10 Hz to 1 MHz, input source included
@@ -66,6 +70,9 @@ noise v(OUT) VIN dec 10 10 1meg
 * the integrated noise is the current plot after the run
 let noise_uvrms = onoise_total * 1e6
 echo "noise_uvrms = $&noise_uvrms"
+* the spectrum is the plot before the integrated one
+setplot previous
+wrdata noise.dat onoise_spectrum
 .endc
 
 .end

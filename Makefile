@@ -24,7 +24,7 @@ SIMCONFIG = $(if $(filter $(CORNER),$(CROSSED)),signoff/olibuf_crossed.toml,$(CO
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all run test deps-run deps-test rtl gmid $(BENCHES) $(BLOCKS) kicks pd_pulse overrange vout-sweep mismatch crossed-blocks clean
+.PHONY: all run test deps-run deps-test rtl gmid $(BENCHES) $(BLOCKS) seq flow kicks pd_pulse overrange vout-sweep mismatch crossed-blocks clean
 
 all: rtl
 
@@ -112,6 +112,14 @@ $(PLAIN): rtl
 
 $(LEVELED): rtl
 	signoff sim $(SIMCONFIG) $@ --corner $(CORNER) --schematic --at vout=$(VOUT)
+
+# ---------------------------------------------------------------------------
+# Sequencer: testbench and reset test in Icarus, then the OpenROAD flow
+# ---------------------------------------------------------------------------
+
+# both run once, whatever CORNER says
+seq flow:
+	$(SIM) $@
 
 # ---------------------------------------------------------------------------
 # Recorded runs outside the locked rows

@@ -576,3 +576,92 @@ schematic a 1:48 G diode and a 12 pF hold on X were also tried (section
 the four. The kick damping printed beside each margin is 0.13 to 0.19 at
 0 mA where MNSF works alone, which is less than the margins suggest.
 
+
+7 Sequencer testbench and flow
+==============================
+
+The sequencer olibuf_seq is checked in Icarus by the command bench seq
+(tb/run_seq.py) and taken through the stock OpenROAD flow on sky130hd by the
+command bench flow (flow/run_flow.py). Both run once, for their rows at tt.
+
+The testbench compares the sequencer with a phase-by-phase reference that
+counts the clock edges since PD fell. The five outputs are compared a quarter
+period after every clock edge and 2 ps after every PD edge, and each output
+that differs at a compare point counts as one failure. PD is asserted 10 ps
+before, on and 10 ps after the first and the last cycle end of every phase,
+in pulses shorter than a cycle in every phase, and in 200 random cases from a
+fixed seed. A release exactly on a clock edge may be taken by that edge or by
+the next one, so such a wake-up is scored against the alignment that fits it
+better. The reset test starts three sequencers from power-up (clock running,
+clock stopped, PD rising on a clock edge) and counts the outputs that read X
+or Z at any sample from the first PD assertion on.
+
+The table gives the figures of each parameter set, from ``signoff sim
+signoff/olibuf.toml seq`` (make seq) at commit 434e9d2. The product set
+leaves the RTL at its own defaults.
+
+=============  ===================  ========  ========  =======  =======
+Set            SYNC BIAS PRE CLOSE  Compares  Failures  Samples  Unknown
+=============  ===================  ========  ========  =======  =======
+minimum        2 1 1 2              3996      0         1070     0
+product        2 20 13 8            13528     0         3074     0
+full_counter   3 31 19 12           19030     0         4274     0
+long           5 64 64 64           50476     0         11030    0
+mixed          4 1 40 2             14252     0         3062     0
+=============  ===================  ========  ========  =======  =======
+
+The flow reads flow/config.mk and flow/olibuf_seq.sdc, with CORNERS set to
+slow and fast, a hold margin of 0.1 ns and two cores. PD gets no input delay.
+Its assertion is bounded by 20 ns to every register and, less the 8 ns
+output delay, to every output, and it has no hold check, because every
+register after the first synchroniser stage holds its reset value at D when
+PD falls. The routed result is timed one Liberty view at a time with the
+flow's extracted parasitics and derates of 0.95 and 1.05, and with the clear
+arcs of the registers enabled. The table gives the figures of ``signoff sim
+signoff/olibuf.toml flow`` (make flow) at commit 434e9d2. The design has 55
+logic cells (13 registers) and the flow took 2.1 minutes.
+
+============  ================  ==============  =============
+Corner        Liberty view      Setup slack     Hold slack
+============  ================  ==============  =============
+slow          ss_n40C_1v60      10.100 ns       0.638 ns
+fast          ff_n40C_1v95      11.375 ns       0.155 ns
+============  ================  ==============  =============
+
+The detailed router left no violation and no antenna net. The worst setup
+slack is the PD bound to the outputs, and the worst clocked setup path, a
+register to an output, has 31.46 ns at the slow corner. The worst hold path is the direct link
+between the two synchroniser stages at the fast corner.
+
+The planted fault close_not_cleared leaves CLOSE out of the asynchronous
+clear. On a patched copy the seq bench gave 535 unknown outputs and 2360
+failures over the five sets (tb/run_seq.py, commit 434e9d2).
+
+7.1 Coverage read before PD moved
+---------------------------------
+
+The first testbench run left 11 of the 29 stimulus bins empty, though the
+stimulus aimed at every one of them. The phase of an assertion was read when
+the case was scheduled, right after the previous release, so almost every
+assertion was filed under the power-down phase. The phase is now read when
+PD moves, from the last compare on the clock, and run_seq.py fails on any
+empty bin.
+
+7.2 Slow Liberty view
+---------------------
+
+The flow first took ss_100C_1v60 as its slow view. Timed at both 1.60 V
+views, the first routed result gave a worst setup slack of 19.37 ns at 100 C
+and 19.11 ns at -40 C, and an arrival at the EN_BIAS output of 1.88 ns
+against 1.96 ns (before the clear arcs were timed). At 1.60 V these cells are
+slower cold than hot, so the slow view is now ss_n40C_1v60. At 1.95 V the
+cold view is the faster one on the same result (hold slack 0.157 ns at -40 C
+against 0.171 ns at 100 C), so the fast view is ff_n40C_1v95.
+
+7.3 Outputs cleared by PD left untimed
+--------------------------------------
+
+The first timing script reported no path from PD to the outputs, because
+OpenSTA skips the registers' clear-to-Q arcs by default, so only the PD bound
+to the reset pins was checked. The script now enables those arcs, and the
+bound from PD through the clear to each output sets the worst setup slack.

@@ -152,3 +152,40 @@ crossed-blocks: rtl pex
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Datasheet: curves from fresh runs, tables from a sign-off run
+# ---------------------------------------------------------------------------
+
+DATASHEET   := build/datasheet
+DS_SIM      := signoff sim $(CONFIG) -j 2
+DS_CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
+DS_LEVELS   := 0.5,0.9,1.2
+CIRCUIT     := cells benches rtl signoff layout
+
+.PHONY: datasheet datasheet-runs datasheet-tables
+
+# The commit is stamped before the runs, marked when the circuit differs
+# from it, so that every curve names the sources that it was simulated from.
+datasheet-runs: rtl pex
+	mkdir -p $(DATASHEET)
+	echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- $(CIRCUIT) || echo ' with local changes')" \
+	  > $(DATASHEET)/commit.txt
+	$(DS_SIM) ac --corner $(DS_CORNERS) --at vout=$(DS_LEVELS) --out $(DATASHEET)/ac
+	$(DS_SIM) loadstep --corner tt --at vout=$(DS_LEVELS) --out $(DATASHEET)/loadstep
+	$(DS_SIM) wakeup --corner tt --out $(DATASHEET)/wakeup
+	$(DS_SIM) handoff --corner $(DS_CORNERS) --out $(DATASHEET)/handoff
+
+# The model's figures need the kick train and the model bench. The curves
+# are drawn even when the model run fails, and the target then fails too.
+datasheet: deps-run datasheet-runs kick-train
+	status=0; \
+	$(DS_SIM) model --corner tt --out $(DATASHEET)/model || status=1; \
+	$(PYTHON) scripts/datasheet.py curves $(DATASHEET) --out doc || status=1; \
+	exit $$status
+
+# make datasheet-tables VALUES=build/signoff/olibuf/spec/values.csv
+#   LABEL="signoff run signoff/olibuf.toml, CI run of DATE at commit HASH"
+datasheet-tables:
+	test -n "$(VALUES)" -a -n "$(LABEL)" || { echo "datasheet-tables needs VALUES and LABEL" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet.py tables "$(VALUES)" --label "$(LABEL)" --out doc/datasheet_tables.rst

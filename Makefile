@@ -184,8 +184,9 @@ datasheet: deps-run datasheet-runs kick-train
 	$(PYTHON) scripts/datasheet.py curves $(DATASHEET) --out doc || status=1; \
 	exit $$status
 
-# make datasheet-tables VALUES=build/signoff/olibuf/spec/values.csv
-#   LABEL="signoff run signoff/olibuf.toml, CI run of DATE at commit HASH"
+# make datasheet-tables VALUES=build/signoff/olibuf/spec/values.csv LABEL="the CI run of ..."
+# VALUES and LABEL are read from the environment, so that the shell never
+# expands the backquotes of a label.
 datasheet-tables:
-	test -n "$(VALUES)" -a -n "$(LABEL)" || { echo "datasheet-tables needs VALUES and LABEL" >&2; exit 1; }
-	$(PYTHON) scripts/datasheet.py tables "$(VALUES)" --label "$(LABEL)" --out doc/datasheet_tables.rst
+	test -n "$$VALUES" -a -n "$$LABEL" || { echo "datasheet-tables needs VALUES and LABEL" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet.py tables "$$VALUES" --label "$$LABEL" --out doc/datasheet_tables.rst

@@ -1,0 +1,321 @@
+==================
+olibuf datasheet
+==================
+
+1 Description
+=============
+
+olibuf is a unity-gain reference and ADC-driver buffer for a SKY130
+microcontroller, placed as a power-down hard macro beside the core logic. It
+drives the SAR ADC reference pin and the comparator thresholds from an input
+between 0.3 V and AVDD-0.3 V, sources a steady load of up to 2 mA and absorbs
+charge kicks in both directions, with an output impedance of 5 ohm or less at
+2 MHz.
+
+The output stage is the two-quadrant composite stage of the hybrid switching
+amplifier paper (Section III). The sourcing device MPCS carries the load. The
+source followers MNSF and MPSF carry only their bias current, which the
+diode-connected MND and MPD set, and each follower sits in a local loop in
+which MN1 or MP1 senses its current and steers the gate G of MPCS. The loop
+gain divides the follower's output impedance, and no class-AB bias is needed.
+A two-stage Miller OTA with complementary input pairs (the NMOS pair
+nfet_01v8_lvt) closes the global loop from IN to OUT. Two level detectors
+compare IN with replicas of the followers' reach and, through SW1 and SW2,
+turn off the follower that would clip, so that OUT follows IN over the whole
+input range.
+
+The block diagram shows the signal path from IN to OUT.
+
+.. code-block:: text
+
+    DVDD domain                     AVDD domain: olibuf_core
+    PD  --+-> olibuf_seq --EN_BIAS--> olibuf_bias <-- IBIAS (10 uA)
+    CLK --+   (SystemVerilog) EN_AMP, PRE, CLOSE --> olibuf_ctl (level buffers)
+    READY <---+
+    IN ---+----------------------> olibuf_ota (+) --GN,GP--> olibuf_outstage --G--> olibuf_pass --> OUT
+          |   olibuf_precharge --> olibuf_ota (-)              MND MPD MNSF MPSF       MPCS         |
+          |     INN to X (PRE) or to OUT (CLOSE) <------X----- MN1 MP1 SW1 SW2                      |
+          |     <------------------------------------------------------------------------- OUT ---+
+          +----------------------> olibuf_r2rdet ---SW1, SW2--> olibuf_outstage
+
+A SystemVerilog sequencer in the DVDD domain wakes the buffer up through
+bias, precharge and loop closure, and then asserts READY (section 6).
+
+The output stage (olibuf_outstage), the pass device (olibuf_pass) and the
+hand-off detectors (olibuf_r2rdet) are drawn in Magic. Every transistor
+figure in this datasheet simulates these three blocks from the extraction of
+their layout and the OTA, bias, level buffers and precharge switches from
+their schematics, which carry junction areas and estimated wire loads. Such
+a figure is marked "extracted drawn blocks, other blocks schematic". A
+figure of the error-and-noise model is marked model.
+
+2 Ports
+=======
+
+The table gives the ports of the analog macro olibuf_core, in the order of
+its subcircuit.
+
+===========  =========  ======  ===================================================
+Port         Direction  Domain  Function
+===========  =========  ======  ===================================================
+AVDD         supply     AVDD    analog supply, 1.62 V to 1.98 V
+AVSS         supply     AVDD    analog ground
+IN           input      AVDD    reference input, 0.3 V to AVDD-0.3 V, gates only
+OUT          output     AVDD    buffered output, sources 0 to 2 mA into 50 pF
+IBIAS        input      AVDD    10 uA bias current into an NMOS diode, steered to
+                                AVSS while EN_BIAS is low
+EN_BIAS      input      DVDD    bias mirrors on
+EN_AMP       input      DVDD    OTA and output stage on
+PRE          input      DVDD    precharge, the OTA's inverting input on the
+                                replica X
+CLOSE        input      DVDD    loop closed, the OTA's inverting input on OUT
+===========  =========  ======  ===================================================
+
+The four enables come from the sequencer at DVDD logic levels and are
+buffered to AVDD inside the macro (olibuf_ctl). The table gives the ports of
+the sequencer olibuf_seq.
+
+=======  =========  ======  ===================================================
+Port     Direction  Domain  Function
+=======  =========  ======  ===================================================
+CLK      input      DVDD    clock, 24 MHz
+PD       input      DVDD    power-down, active high, asynchronous reset
+EN_BIAS  output     DVDD    to olibuf_core
+EN_AMP   output     DVDD    to olibuf_core
+PRE      output     DVDD    to olibuf_core
+CLOSE    output     DVDD    to olibuf_core
+READY    output     DVDD    OUT is settled and may be used
+=======  =========  ======  ===================================================
+
+3 Operating conditions
+======================
+
+The buffer is specified over the conditions below.
+
+=====================  ======  =======  ========  =====
+Parameter              Min     Typ      Max       Unit
+=====================  ======  =======  ========  =====
+AVDD                   1.62    1.80     1.98      V
+DVDD                   1.60    1.80     1.95      V
+Temperature            -40     27       85        C
+IN                     0.3              AVDD-0.3  V
+Load current, sourced  0                2         mA
+Load capacitance               50                 pF
+IBIAS                          10                 uA
+CLK                            24                 MHz
+=====================  ======  =======  ========  =====
+
+OUT is rated for sourced load current. Its own pull-down is the standing OUT
+sink of 150 uA, so no steady current into OUT is specified, while charge
+kicks of either sign are absorbed by the followers and the local loops.
+
+Every row of section 4 is held at the five corners below, which the
+specification's limits fix. The passives are the kit's res_high_po and
+cap_mim_m3_1 at their low or high corner.
+
+=======  =======  ======  ======  ===========  ========
+Corner   Process  AVDD    DVDD    Temperature  Passives
+=======  =======  ======  ======  ===========  ========
+tt       tt       1.80 V  1.80 V  27 C         typical
+ss_cold  ss       1.62 V  1.60 V  -40 C        high
+ss_hot   ss       1.62 V  1.60 V  85 C         high
+ff_cold  ff       1.98 V  1.95 V  -40 C        low
+ff_hot   ff       1.98 V  1.95 V  85 C         low
+=======  =======  ======  ======  ===========  ========
+
+The crossed corners sf_cold and fs_cold (1.62 V, -40 C), ff_hot_low (ff,
+1.62 V, 85 C, passives high) and ss_cold_fast_passives (ss, 1.62 V, -40 C,
+passives low) hold the main function and the hand-off in a configuration of
+their own.
+
+4 Electrical characteristics
+============================
+
+Each figure below is printed by one of the project's testbenches and judged
+by ``signoff`` against the specification's limit. A row is held at every
+corner of section 3 unless its conditions name fewer. The typical column
+gives the figure at tt over the output levels of the row, and the worst
+column the worst figure with its corner and level. The tables are generated
+by ``scripts/datasheet.py`` from the spec/values.csv of a sign-off run.
+
+.. include:: datasheet_tables.rst
+
+The crossed corners were run in the CI run of 2026-12-21 at commit 43f7ab4
+(``signoff run signoff/olibuf_crossed.toml``, extracted drawn blocks, other
+blocks schematic). The worst track error was 1.84 mV (ff_hot_low) against
+8 mV, and the least hand-off margin 9.1 mV (ss_cold_fast_passives).
+
+The drawn configuration (``signoff run signoff/olibuf_drawn.toml``) holds
+one row on each drawn block alone. In the same CI run its figures equal
+those of the whole buffer above, and its rows stay open until the OTA,
+bias, level buffers and precharge are drawn (section 9.3).
+
+5 Typical curves
+================
+
+The curves are made by ``make datasheet``, which runs the testbenches afresh
+and plots their data with ``scripts/datasheet.py``. Each caption names its
+run and netlist.
+
+.. include:: datasheet_curves.rst
+
+6 Wake-up sequence and power-down
+=================================
+
+6.1 Sequence
+------------
+
+The sequencer counts clock cycles after PD falls, with a two-flip-flop
+synchroniser on the release of PD. The table gives its phases for the
+parameters BIAS_CYCLES = 20, PRE_CYCLES = 13 and CLOSE_CYCLES = 8, counted in
+rising CLK edges after PD falls.
+
+=======  ==========  ======  ==============================  =========================
+Phase    CLK edges   Cycles  Outputs high                    What settles
+=======  ==========  ======  ==============================  =========================
+SYNC     1 to 2      2       none                            release of PD
+BIAS     3 to 22     20      EN_BIAS                         mirrors, bias lines and
+                                                             the detectors' decision
+PRE      23 to 35    13      EN_BIAS, EN_AMP, PRE            OUT pulled to the
+                                                             replica X under load
+break    36          1       EN_BIAS, EN_AMP                 PRE released before CLOSE
+CLOSE    37 to 43    7       EN_BIAS, EN_AMP, CLOSE          global loop removes the
+                                                             replica error
+READY    44 onwards          EN_BIAS, EN_AMP, CLOSE, READY   normal operation
+=======  ==========  ======  ==============================  =========================
+
+Because PD may fall anywhere in a clock period, READY rises 43 to 44 cycles
+after PD falls, 1.79 us to 1.83 us at 24 MHz. The break of one cycle keeps
+the OTA's inverting input from being connected to X and to OUT at once, and
+it is taken out of CLOSE_CYCLES.
+
+In the wake-up testbench at tt (``make datasheet`` at commit e6ae28a,
+extracted drawn blocks, other blocks schematic) PRE rose 0.952 us and fell
+1.494 us after PD fell, OUT stood 26.5 mV below IN at the end of PRE, and
+OUT settled within 2 mV of its final value 1.57 us after PD fell
+(figure 5.4). The replica error is larger than the 8 mV that the
+architecture aims at (the design notes, section 2.7), but the loop removes
+it during CLOSE with 0.02 mV of overshoot. Note that OUT does not rise
+monotonically during PRE. In the same run it reached 1.03 V 0.16 us after
+PRE rose, fell back to 0.91 V, and passed 1.17 V 0.32 us after PRE rose.
+
+6.2 Power-down
+--------------
+
+A rising edge of PD clears every sequencer output at once, without the
+clock. With every enable low, each mirror branch is cut and each bias line
+clamped, G is held at AVDD so that MPCS is off, GN and GP are tied to OUT,
+and OUT floats. The 10 uA of IBIAS is steered to AVSS from the bias source's
+own supply, so it does not appear in the AVDD current. The power-down current
+was 0.0031 uA at ff_hot (1.98 V, 85 C) against 1 uA in the CI run of
+2026-12-21 at commit 43f7ab4 (extracted drawn blocks, other blocks
+schematic).
+
+7 Layout of the drawn blocks
+============================
+
+The three drawn blocks come from one Magic script (``make layout``) and pass
+DRC and LVS in the sign-off run. The table gives their areas from the CI run
+of 2026-12-21 at commit 43f7ab4.
+
+================  ============  ==========================================
+Block             Area          Contents
+================  ============  ==========================================
+olibuf_outstage   43,395 um2    MND, MPD, MNSF, MPSF, MN1, MP1, folds, G
+                                network, SW1, SW2, OUT sink
+olibuf_pass       694 um2       MPCS
+olibuf_r2rdet     90,402 um2    both detectors, replicas and interlock
+================  ============  ==========================================
+
+The follower pairs MNSF and MND, and MPSF and MPD, are drawn common-centroid.
+The pictures below are made by ``make layout-png`` at commit c1a81e7, and the
+layout script has not changed since.
+
+.. figure:: layout_olibuf_outstage.png
+   :alt: Layout of olibuf_outstage
+
+   Figure 7.1. olibuf_outstage.
+
+.. figure:: layout_olibuf_pass.png
+   :alt: Layout of olibuf_pass
+
+   Figure 7.2. olibuf_pass.
+
+.. figure:: layout_olibuf_r2rdet.png
+   :alt: Layout of olibuf_r2rdet
+
+   Figure 7.3. olibuf_r2rdet.
+
+8 Error-and-noise model
+=======================
+
+The error-and-noise model is a Python model of the buffer's output error. It
+takes Zout(f), PSRR(f), the offset and the .noise spectrum from block
+simulations at the same corner, and predicts the output error over 200 us of
+SAR-style charge kicks with a digital supply aggressor. Its peak load-step
+deviation is compared with the extracted transistors at tt (row
+model_agreement, at most 15%), and its peak kick error is printed as a
+stretch row (model_kick_error). Because ngspice has no periodic noise
+analysis and its devices are silent in transient, the noise in the model is
+an estimate from .noise.
+
+The model's figures come from the model testbench
+(``signoff sim signoff/olibuf.toml model``) and from ``make kick-train``, and
+``make datasheet`` plots them against the transistors in figures of
+section 5. They are marked model. No model figure is given in this revision.
+
+9 Special cases and limits not met
+==================================
+
+9.1 Offset
+----------
+
+The offset row is not met. Its figure is the largest magnitude of OUT-IN over a
+staircase of 33 levels from 0.3 V to AVDD-0.3 V at 2 mA, 3 sigma of 30
+mismatch samples. In the CI run of 2026-12-21 at commit 43f7ab4 it was
+131.7 mV at tt, 36.4 mV at ss_cold and 116.3 mV at ss_hot against 8 mV
+(extracted drawn blocks, other blocks schematic). When SW1 or SW2 switches a
+follower off at 2 mA, OUT moves by up to 200 mV for about 150 ns, and the
+detectors, which switch 0.1 us to 1.5 us after a small overdrive, can place
+that transient in the read window of a level. On the levels where no
+hand-off happens the error was 8.0 mV or less at every corner. The design
+notes (sections 2.18 and 6.1) give the cause and the three attempts.
+
+9.2 Stability
+-------------
+
+The stability row is not met. The least phase margin in the same CI run was
+43.5 deg at ss_cold and OUT 0.3 V, in the local loop at 1 mA, against
+45 deg, with 44.6 deg at ff_cold and 0.3 V and 45.9 deg or more at every
+other point. A smaller G resistor lifts the cold local margin but takes the
+fast-corner global margin at no load below 45 deg. At 0 mA, where MNSF works
+alone, the damping read from a small kick is 0.13 to 0.19. The design notes
+(section 6.2) give the four attempts.
+
+Above the global crossover the magnitude of Zout rises to a peak of 42 ohm to 89 ohm
+between 25 MHz and 100 MHz, and the supply rejection falls to 6 dB to 11 dB
+near the same frequencies, in the fifteen ac runs of ``make datasheet`` at
+commit e6ae28a (extracted drawn blocks, other blocks schematic). The peak
+lies at the top of the sweep (100 MHz) at ff_cold and 0.9 V.
+
+9.3 Drawn configuration
+-----------------------
+
+The three rows of the drawn configuration are met with the drawn blocks
+extracted, but stay open because the OTA, bias, level buffers and precharge
+switches have no layout yet.
+
+9.4 Behaviour outside the specified rows
+----------------------------------------
+
+The cases below lie outside the rows of section 4 and are open. Each is
+described in the design notes with the run that showed it.
+
+- Wake-up at no load. OUT floats near 1.4 V in power-down and, when EN_AMP
+  releases G, rises to about 1.7 V before the standing sink brings it to IN
+  about 0.3 us later (section 2.19). The wake-up row, at 1 mA, does not see
+  it.
+- A 10 pC kick at IN 0.3 V and no load starts a limit cycle of about 0.6 V
+  at 5 MHz to 8 MHz. Kicks of 2 pC and 5 pC die out (section 2.16).
+- The detectors take 0.5 us to 1.5 us from a small overdrive to the switch
+  edge, where the plan aimed at 200 ns (section 4.11).

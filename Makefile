@@ -82,8 +82,9 @@ PIP := $(PYTHON) -m pip install -q --disable-pip-version-check
 deps-run:
 	$(PIP) numpy matplotlib
 
+# the datasheet script's tests draw their pictures with matplotlib
 deps-test:
-	$(PIP) pytest numpy
+	$(PIP) pytest numpy matplotlib
 
 run: deps-run rtl pex
 	$(SIM) function --corner tt

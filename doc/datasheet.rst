@@ -318,4 +318,4 @@ described in the design notes with the run that showed it.
 - A 10 pC kick at IN 0.3 V and no load starts a limit cycle of about 0.6 V
   at 5 MHz to 8 MHz. Kicks of 2 pC and 5 pC die out (section 2.16).
 - The detectors take 0.5 us to 1.5 us from a small overdrive to the switch
-  edge, where the plan aimed at 200 ns (section 4.11).
+  edge (section 4.11), which sets the offset row of section 9.1.

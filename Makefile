@@ -11,7 +11,7 @@ CORNER  ?= tt
 SIM     := signoff sim $(CONFIG)
 PYTHON  ?= python3
 
-BENCHES := function wakeup ac loadstep offset iq ipd handoff stability
+BENCHES := function wakeup ac loadstep offset iq ipd handoff stability model
 LEVELED := loops op budget
 PLAIN   := bias_tb ctl_tb precharge_tb seq_cosim_tb ota_tb r2rdet
 BLOCKS  := $(LEVELED) $(PLAIN)
@@ -24,7 +24,7 @@ SIMCONFIG = $(if $(filter $(CORNER),$(CROSSED)),signoff/olibuf_crossed.toml,$(CO
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all run test deps-run deps-test rtl gmid $(BENCHES) $(BLOCKS) kicks pd_pulse overrange vout-sweep mismatch crossed-blocks clean
+.PHONY: all run test deps-run deps-test rtl gmid $(BENCHES) $(BLOCKS) kicks pd_pulse overrange vout-sweep mismatch crossed-blocks kick-train clean
 
 all: rtl
 
@@ -149,6 +149,14 @@ crossed-blocks: rtl pex
 	  --schematic --out build/signoff/crossed_blocks | tee records/crossed_blocks.txt
 	signoff sim signoff/olibuf_crossed.toml op --corner $(subst $(space),$(comma),$(CROSSED)) \
 	  --schematic --at vout=0.3,0.9,1.3 --out build/signoff/crossed_op | tee -a records/crossed_blocks.txt
+
+# the SAR kick train and AVDD ripple for 10 us on transistors at tt, beside
+# the model's prediction of the same span (kicks and ripple only, without
+# offset and noise), for the datasheet
+kick-train: rtl pex
+	signoff sim $(CONFIG) kick_train --corner tt --out build/signoff/kick_train
+	mkdir -p build/datasheet
+	cp build/signoff/kick_train/spec/kick_train/tt/kick_train.csv build/datasheet/kick_train.csv
 
 clean:
 	rm -rf build

@@ -41,8 +41,9 @@ set wr_vecnames
 save OUT
 op
 
-* output impedance
-ac dec 20 1k 100meg
+* output impedance, to 1 GHz where the load capacitance dominates, so that
+* the error model can continue it from there
+ac dec 20 1k 1g
 meas ac zout find vm(OUT) at=2meg
 let zout_2mhz_ohm = zout
 echo "zout_2mhz_ohm = $&zout_2mhz_ohm"
@@ -51,7 +52,7 @@ wrdata zout.dat v(OUT)
 * supply rejection
 alter @ITEST[acmag] = 0
 alter @VAVDD[acmag] = 1
-ac dec 20 1k 100meg
+ac dec 20 1k 1g
 let gain = vm(OUT)
 meas ac g1meg find gain at=1meg
 meas ac g10k find gain at=10k

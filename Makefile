@@ -165,7 +165,8 @@ crossed-blocks: rtl pex
 kick-train: rtl pex
 	signoff sim $(CONFIG) kick_train --corner tt --out build/signoff/kick_train
 	mkdir -p build/datasheet
-	cp build/signoff/kick_train/spec/kick_train/tt/kick_train.csv build/datasheet/kick_train.csv
+	cp build/signoff/kick_train/spec/kick_train/tt/kick_train.csv build/signoff/kick_train/spec/kick_train/tt/cells.spice \
+	  build/datasheet/
 
 clean:
 	rm -rf build

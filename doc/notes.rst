@@ -576,3 +576,203 @@ schematic a 1:48 G diode and a 12 pF hold on X were also tried (section
 the four. The kick damping printed beside each margin is 0.13 to 0.19 at
 0 mA where MNSF works alone, which is less than the margins suggest.
 
+
+7 Error-and-noise model
+=======================
+
+The model (model/olibuf_model.py) predicts the output error of the buffer as
+the sum of four terms::
+
+    e(t) = -Zout(f, I) * i_load(t) + H_avdd(f) * v_avdd(t) + V_os + n(t)
+
+Here * is a convolution, i_load is the current drawn from OUT counted from
+the 1 mA operating point, v_avdd is the ripple on AVDD, H_avdd is 1/PSRR,
+V_os is the offset and n(t) the output noise. The model bench
+(benches/model.py, ``make model CORNER=tt``) simulates every input at the
+corner of its own run, with the output stage, the pass device and the
+detectors extracted and the other blocks on their schematics, and reads
+nothing from an earlier run.
+
+7.1 Inputs
+----------
+
+The table gives the run behind each input. At each level one operating point
+of the ac bench's circuit is found first, and its node voltages are passed to
+the later runs at that level as nodesets.
+
+====================  ===================================================  ===============
+Input                 Run                                                  Levels
+====================  ===================================================  ===============
+Zout(f, I)            circuit of the ac bench, AC current into OUT from    0.5, 0.9, 1.2 V
+                      1 kHz to 1 GHz, loads 0.5, 1 and 1.5 mA
+H_avdd(f)             ac bench deck, AC on AVDD at 1 mA                    0.9 V
+Noise density         ac bench deck, .noise from 10 Hz to 1 MHz at 1 mA    0.9 V
+V_os mean and sigma   operating point at 1 mA with the kit's mismatch,     0.9 V
+                      seeds 1 to 8
+Transistor load step  load-step bench deck                                 0.5, 0.9, 1.2 V
+====================  ===================================================  ===============
+
+7.2 Method
+----------
+
+Every waveform is sampled every 0.1 ns, and each response is applied as a
+Hermitian spectrum on the FFT bins of the record. Each record runs at least
+5 us past its last event, so that the wrap of the FFT carries no tail onto
+its start. Inside the AC range, log magnitude and unwrapped phase are
+interpolated on log frequency. Below 1 kHz the real part is held and the
+imaginary part scales with frequency. Above 1 GHz the admittance 1/Zout is
+continued as a capacitance and an inductance fitted to the susceptance of
+the top octave. The AVDD ripple is taken to drive a fixed current into OUT
+there, its coupling admittance H_avdd/Zout held at its value at 1 GHz.
+
+Zout falls as the load current rises. The load current is therefore cut
+into ten bands between its lowest and highest value, and each band passes
+through the Zout at its own current, interpolated between the three AC runs
+and held beyond them.
+
+The noise record gives every FFT bin inside the band of the .noise run a
+complex Gaussian draw (seed 2) that carries the power of that bin. The band
+below the first bin of the record enters as one constant draw. Devices are
+silent in a transient, so this noise is an estimate from .noise.
+
+The offset is the mean and the sample sigma of OUT against the input source
+over eight operating points, each in a copy of the corner's header with
+MC_MM_SWITCH set to 1 and the seed set to 1 to 8. It leaves out process
+variation (MC_PR_SWITCH stays 0), every level but 0.9 V, every load but
+1 mA and the hand-off transients that set the offset row (section 6.1).
+Eight samples give sigma to about 25%.
+
+7.3 SAR case
+------------
+
+The model predicts the error of the SAR case in the table. The figure
+kick_error_mv is the peak of the magnitude of e(t) over the span, mean
+offset included, plus three sigma of offset, which is the peak error of a
+part whose offset lies 3 sigma from the mean on the unfavourable side.
+
+==============  =============================================================
+Quantity        Value
+==============  =============================================================
+Level           IN 0.9 V
+Steady load     1 mA
+Kicks           1 pC, 1 ns at half height, 0.2 ns edges, one at the start of
+                each bit at 16 MHz
+Kick signs      both, from numpy's default generator with seed 1 (a positive
+                kick draws charge out of OUT)
+Aggressor       24 MHz trapezoid in series with AVDD that lifts it by 50 mV
+                for half of each period, 1 ns edges
+Span            200 us (3200 kicks)
+Noise           seed 2, band of the .noise run
+==============  =============================================================
+
+7.4 Results
+-----------
+
+The table gives the figures of ``signoff sim signoff/olibuf.toml model
+--corner tt --out build/signoff/model_tt`` and of the same command at
+ss_cold, at commit f48588d. Model figures come from the model, transistor
+figures from the buffer with its drawn blocks extracted. The last column is
+the same run at tt on a copy with the planted fault of section 7.10.
+
+==========================  =========  =========  ==========
+Figure                      tt         ss_cold    tt, fault
+==========================  =========  =========  ==========
+Model peak at 0.5 V         16.59 mV   11.40 mV   16.57 mV
+Transistor peak at 0.5 V    14.84 mV   9.84 mV    16.37 mV
+Error at 0.5 V              11.8 %     15.9 %     1.2 %
+Model peak at 0.9 V         17.24 mV   12.08 mV   19.01 mV
+Transistor peak at 0.9 V    18.24 mV   10.50 mV   19.56 mV
+Error at 0.9 V              5.5 %      15.1 %     2.8 %
+Model peak at 1.2 V         18.24 mV   11.95 mV   20.12 mV
+Transistor peak at 1.2 V    19.73 mV   12.94 mV   21.17 mV
+Error at 1.2 V              7.5 %      7.6 %      5.0 %
+loadstep_error_pct          11.8 %     15.9 %     5.0 %
+Offset mean                 0.43 mV    0.45 mV    0.43 mV
+Offset sigma                0.99 mV    1.04 mV    0.99 mV
+Kick term peak              17.13 mV   16.93 mV   17.11 mV
+AVDD term peak              17.08 mV   9.50 mV    14.16 mV
+Noise rms                   35.1 uV    32.2 uV    48.4 uV
+kick_error_mv               32.12 mV   27.24 mV   28.43 mV
+==========================  =========  =========  ==========
+
+The agreement row holds at tt only, where it is met. At ss_cold the model
+reads 15 to 16% high at 0.5 V and 0.9 V. The same command at the other
+corners gave loadstep_error_pct of 11.6% at ss_hot, 22.3% at ff_cold (at
+0.5 V) and 8.6% at ff_hot, and kick_error_mv of 33.17 mV, 29.08 mV and
+33.20 mV. A run of the model bench took 47.5 s to 67.4 s of CPU on one
+thread over the five corners, the sign-off tool's own preparation included.
+
+7.5 Kick train on transistors
+-----------------------------
+
+``make kick-train`` runs the kick train and the aggressor of the SAR case
+from 1 us to 11 us on transistors at tt (benches/model_kicks.sp, drawn
+blocks extracted), and writes the model's prediction of the same span beside
+it to build/datasheet/kick_train.csv. Offset and noise are left out of both,
+because a transient at the nominal corner has neither. At commit f48588d the
+peak error was 28.63 mV from the model and 28.17 mV from the transistors,
+and the target took 100 s of CPU.
+
+7.6 Zout at one load current
+----------------------------
+
+With Zout taken at the 1 mA of the ac bench alone, the model's load-step
+peaks read 13.9%, 14.3% and 15.1% under the transistors' at 0.5, 0.9 and
+1.2 V (tt). Zout rises as the load falls (at 0.9 V and 31.6 MHz it is
+77.5 Ohm at 0.5 mA, 56.6 Ohm at 1 mA and 47.9 Ohm at 1.5 mA), and the step
+spends half its swing below 1 mA. Zout is now simulated at 0.5, 1 and
+1.5 mA and the load current passes through it in bands (section 7.2). A
+single Zout, the mean over the currents of the step, read 7.5%, 10.1% and
+11.2% under the transistors. The
+transistors show a larger peak on the rising load edge than on the falling
+one at 0.9 V and 1.2 V (18.2 mV against 15.3 mV at 0.9 V) and equal peaks at
+0.5 V, which the banded model follows only in part, so the error at 0.5 V
+is the largest.
+
+7.7 Continuation from 100 MHz
+-----------------------------
+
+The ac bench first swept to 100 MHz, where Zout still sits on the skirt of
+its resonance with the load near 35 MHz. The capacitance fitted to the top
+octave came out at 77 pF, where the load and the stage make about 52 pF,
+and a fit with unscaled columns dropped the inductive term altogether. The
+AC sweeps of the ac bench now reach 1 GHz, where the admittance reads
+51.9 pF, and the columns of the fit are scaled to order one. The figures of
+the ac bench did not move: the clean pass of the fault run in section 7.10
+read zout_2mhz at 4.50 Ohm and psrr_1mhz at 43.09 dB at their worst points,
+as before.
+
+7.8 Kick error read at IN
+-------------------------
+
+The first comparison of the kick train read the transistors' error as
+OUT - IN and gave 24.6 mV against 28.6 mV from the model. A kick reaches IN
+through the input pair's capacitance and the 1 kOhm of its source, so IN
+moves by about 3 mV within the kick. The transistors' error is now OUT
+against the input source, and a single 1 pC kick then peaks at 16.6 mV on
+transistors against 16.7 mV through the model's Zout at 1 mA.
+
+7.9 Operating points at ss_cold
+-------------------------------
+
+At ss_cold every operating point went through failed gmin stepping and then
+source stepping, about 8 s each, and every AC and noise run found its own,
+so one run of the model bench took 212 s of CPU. Its eight mismatch offsets
+also moved by up to 0.08 mV from one such solution to the next. Each level
+now starts from one operating point whose node voltages are given to the
+later runs as nodesets, and the run takes 52 s. With the nodesets the offset
+of seed 7 agreed within 0.1 uV with a run at reltol 1e-6.
+
+7.10 Planted compensation fault
+-------------------------------
+
+The planted fault miller_cap_decimal_slip (tests/faults) gives the OTA's
+Miller capacitor XCC a width of 341 um for 34.1 um, so it is 23.5 pF instead
+of 2.35 pF. It is aimed at the row zout_2mhz, which the ac bench runs in
+about 15 s. ``signoff run signoff/olibuf.toml --only faults -j 2`` at commit
+f48588d passed both planted faults. Under this one Zout at 2 MHz read
+2.41 Ohm to 11.73 Ohm over the five corners and three levels, with 10 of
+the 15 points over the 5 Ohm limit (worst at ss_hot, 1.2 V), while the
+clean copy met the row. The run took 55 minutes, most of it the clean
+copy's pass over every row. The model's figures under the fault are in the
+last column of the table in section 7.4.

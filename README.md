@@ -121,7 +121,7 @@ On a fresh machine, from the repository root:
 |---|---|
 | `make run` | Main job at typical: the whole buffer on transistors wakes up under its sequencer and follows IN through 0.9 V, 0.3 V, AVDD-0.3 V and 0.9 V with 1 mA and 50 pF. The plot of OUT, IN, READY and the phases is written to build/function_tt.png. |
 | `make test` | Unit tests, then `signoff run` on the three configurations (olibuf, olibuf_crossed, olibuf_drawn), then the pending list. It fails if any configuration fails. |
-| `make BENCH CORNER=ss_cold` | One bench at one corner (function, wakeup, ac, loadstep, offset, iq, ipd, handoff, stability). A crossed corner (sf_cold, fs_cold, ff_hot_low, ss_cold_fast_passives) runs in the crossed configuration. |
+| `make BENCH CORNER=ss_cold` | One bench at one corner (function, wakeup, ac, loadstep, offset, iq, ipd, handoff, stability, model). A crossed corner (sf_cold, fs_cold, ff_hot_low, ss_cold_fast_passives) runs in the crossed configuration. |
 | `make BLOCK CORNER=tt` | A block testbench on the schematics (loops, op, budget at VOUT=0.9 by default; bias_tb, ctl_tb, precharge_tb, seq_cosim_tb, ota_tb, r2rdet). |
 | `make layout`, `make pex`, `make layout-png` | The GDS of the drawn blocks in build/layout, their extracted netlists in build/pex, and the pictures in doc/. |
 | `make mismatch`, `make crossed-blocks` | Recorded runs outside CI: hand-off and offset at sf_cold and fs_cold and wake-up at ss_cold and tt with 10 samples each, and each block's shortest testbench at the crossed corners. Written to records/. |

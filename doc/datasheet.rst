@@ -140,7 +140,7 @@ by ``scripts/datasheet.py`` from the spec/values.csv of a sign-off run.
 
 .. include:: datasheet_tables.rst
 
-The crossed corners were run in the CI run of 2026-12-21 at commit 43f7ab4
+The crossed corners were run in the same CI run
 (``signoff run signoff/olibuf_crossed.toml``, extracted drawn blocks, other
 blocks schematic). The worst track error was 1.84 mV (ff_hot_low) against
 8 mV, and the least hand-off margin 9.1 mV (ss_cold_fast_passives).
@@ -189,7 +189,7 @@ after PD falls, 1.79 us to 1.83 us at 24 MHz. The break of one cycle keeps
 the OTA's inverting input from being connected to X and to OUT at once, and
 it is taken out of CLOSE_CYCLES.
 
-In the wake-up testbench at tt (``make datasheet`` at commit e6ae28a,
+In the wake-up testbench at tt (``make datasheet`` at commit 0c36eee,
 extracted drawn blocks, other blocks schematic) PRE rose 0.952 us and fell
 1.494 us after PD fell, OUT stood 26.5 mV below IN at the end of PRE, and
 OUT settled within 2 mV of its final value 1.57 us after PD fell
@@ -208,15 +208,41 @@ clamped, G is held at AVDD so that MPCS is off, GN and GP are tied to OUT,
 and OUT floats. The 10 uA of IBIAS is steered to AVSS from the bias source's
 own supply, so it does not appear in the AVDD current. The power-down current
 was 0.0031 uA at ff_hot (1.98 V, 85 C) against 1 uA in the CI run of
-2026-12-21 at commit 43f7ab4 (extracted drawn blocks, other blocks
-schematic).
+section 4 (extracted drawn blocks, other blocks schematic).
+
+6.3 Sequencer verification
+--------------------------
+
+The sequencer is checked in Icarus against a behavioural reference of its
+phases by the testbench seq (tb/), which also holds the reset test, and it
+is placed and routed on sky130hd by the stock OpenROAD flow (flow/). The
+testbench runs five sets of phase lengths, each with 248 cases of PD
+asserted in every phase, on both sides of a clock edge, in pulses shorter
+than a cycle and at random times from a fixed seed. The table gives the
+figures of the CI run of section 4.
+
+==============================  ====================================================
+Figure                          Value
+==============================  ====================================================
+Mismatches against reference    0 of 101,282 compares
+Unknown outputs after PD        0 of 22,510 samples
+Cells after routing             55, of which 13 flip-flops
+Route violations                0 (detailed route and antenna)
+Setup slack, 5% derate          10.100 ns slow (ss, -40 C, 1.60 V),
+                                11.375 ns fast (ff, -40 C, 1.95 V)
+Hold slack, 5% derate           0.638 ns slow, 0.155 ns fast
+==============================  ====================================================
+
+The slow Liberty is taken at -40 C because at 1.60 V the cells are slower
+cold than at 100 C. PD is asynchronous. Its path through each register's
+clear to the outputs is timed, and it sets the worst setup slack.
 
 7 Layout of the drawn blocks
 ============================
 
 The three drawn blocks come from one Magic script (``make layout``) and pass
 DRC and LVS in the sign-off run. The table gives their areas from the CI run
-of 2026-12-21 at commit 43f7ab4.
+of section 4 (``signoff run signoff/olibuf_drawn.toml``).
 
 ================  ============  ==========================================
 Block             Area          Contents
@@ -249,20 +275,71 @@ layout script has not changed since.
 8 Error-and-noise model
 =======================
 
-The error-and-noise model is a Python model of the buffer's output error. It
-takes Zout(f), PSRR(f), the offset and the .noise spectrum from block
-simulations at the same corner, and predicts the output error over 200 us of
-SAR-style charge kicks with a digital supply aggressor. Its peak load-step
-deviation is compared with the extracted transistors at tt (row
-model_agreement, at most 15%), and its peak kick error is printed as a
-stretch row (model_kick_error). Because ngspice has no periodic noise
-analysis and its devices are silent in transient, the noise in the model is
-an estimate from .noise.
+The error-and-noise model (model/olibuf_model.py) gives the output error as
+the load and kick current through Zout(f), plus the AVDD ripple through
+1/PSRR(f), plus the offset, plus the output noise. The model testbench
+(``signoff sim signoff/olibuf.toml model``) simulates each input at the
+corner of its own run: Zout at 0.5, 1 and 1.5 mA and each of the three
+levels, the supply gain and the .noise spectrum at 0.9 V and 1 mA, and the
+offset from eight operating points with the kit's mismatch. Because ngspice
+has no periodic noise analysis and its devices are silent in transient, the
+noise in the model is an estimate from .noise. The design notes (section 8)
+give the method.
 
-The model's figures come from the model testbench
-(``signoff sim signoff/olibuf.toml model``) and from ``make kick-train``, and
-``make datasheet`` plots them against the transistors in figures of
-section 5. They are marked model. No model figure is given in this revision.
+The model is checked against the extracted transistors on the load step of
+section 4 (0.5 mA to 1.5 mA and back, 20 ns edges, 50 pF). The table gives
+the peak deviations of the CI run of section 4 at tt.
+
+==========  ===========  =================  =======
+OUT         Model        Transistors        Error
+==========  ===========  =================  =======
+0.5 V       16.59 mV     14.84 mV           11.8 %
+0.9 V       17.24 mV     18.24 mV           5.5 %
+1.2 V       18.24 mV     19.73 mV           7.5 %
+==========  ===========  =================  =======
+
+The agreement row holds at tt, where the worst error is 11.8% against 15%.
+At the other corners of the same run the worst error was 15.9% at ss_cold,
+11.6% at ss_hot, 22.3% at ff_cold and 8.6% at ff_hot, each at 0.5 V but
+at ss_hot (1.2 V). The design notes (section 8.6) give the cause of the
+largest error at tt.
+
+The model then predicts the error of a SAR converter that loads OUT for
+200 us. The table gives the case.
+
+==============  =============================================================
+Quantity        Value
+==============  =============================================================
+Level           IN 0.9 V, 1 mA steady load, 50 pF
+Kicks           1 pC each, 1 ns at half height, one a bit at 16 MHz, signs
+                from a fixed seed
+Aggressor       24 MHz square wave of 50 mV with 1 ns edges in series with
+                AVDD
+Noise           drawn from the .noise density with a fixed seed
+==============  =============================================================
+
+The table gives the predicted peak error over the 200 us, with the offset
+mean and 3 sigma of the offset included, from the same CI run. The kick and
+aggressor terms are the peaks of each term alone.
+
+=========  ==========  ============  ==============  =========  ===========
+Corner     Kick term   AVDD term     Offset mean,    Noise      Peak error
+                                     sigma
+=========  ==========  ============  ==============  =========  ===========
+tt         17.1 mV     17.1 mV       0.43, 0.99 mV   35 uVrms   32.1 mV
+ss_cold    16.9 mV     9.5 mV        0.45, 1.04 mV   32 uVrms   27.2 mV
+ss_hot     17.4 mV     18.2 mV       0.32, 1.03 mV   42 uVrms   33.2 mV
+ff_cold    16.5 mV     12.9 mV       0.44, 0.97 mV   28 uVrms   29.1 mV
+ff_hot     17.4 mV     19.1 mV       0.37, 1.00 mV   40 uVrms   33.2 mV
+=========  ==========  ============  ==============  =========  ===========
+
+The kick train and the aggressor were also run for 10 us on the transistors
+at tt (``make kick-train`` at commit 0c36eee, extracted drawn blocks, other
+blocks schematic), beside the model's prediction of the same span without
+offset and noise. The peak error was 28.6 mV from the model and 28.2 mV from
+the transistors, and the two waveforms differed by 2.4 mV at most
+(figure 5.7). The offset in the model leaves out process variation and the
+hand-off transients that set the offset row (section 9.1).
 
 9 Special cases and limits not met
 ==================================
@@ -272,7 +349,7 @@ section 5. They are marked model. No model figure is given in this revision.
 
 The offset row is not met. Its figure is the largest magnitude of OUT-IN over a
 staircase of 33 levels from 0.3 V to AVDD-0.3 V at 2 mA, 3 sigma of 30
-mismatch samples. In the CI run of 2026-12-21 at commit 43f7ab4 it was
+mismatch samples. In the CI run of section 4 it was
 131.7 mV at tt, 36.4 mV at ss_cold and 116.3 mV at ss_hot against 8 mV
 (extracted drawn blocks, other blocks schematic). When SW1 or SW2 switches a
 follower off at 2 mA, OUT moves by up to 200 mV for about 150 ns, and the
@@ -292,11 +369,12 @@ fast-corner global margin at no load below 45 deg. At 0 mA, where MNSF works
 alone, the damping read from a small kick is 0.13 to 0.19. The design notes
 (section 6.2) give the four attempts.
 
-Above the global crossover the magnitude of Zout rises to a peak of 42 ohm to 89 ohm
-between 25 MHz and 100 MHz, and the supply rejection falls to 6 dB to 11 dB
-near the same frequencies, in the fifteen ac runs of ``make datasheet`` at
-commit e6ae28a (extracted drawn blocks, other blocks schematic). The peak
-lies at the top of the sweep (100 MHz) at ff_cold and 0.9 V.
+Above the global crossover the magnitude of Zout rises to a peak of 42 ohm
+to 89 ohm between 25 MHz and 100 MHz, where the stage resonates with the
+load, and the supply rejection falls to 5.6 dB to 11.3 dB between 30 MHz and
+50 MHz, in the fifteen ac runs of ``make datasheet`` at commit 0c36eee
+(extracted drawn blocks, other blocks schematic). Above the peak Zout falls
+to the 3.1 ohm of the load capacitance at 1 GHz.
 
 9.3 Drawn configuration
 -----------------------

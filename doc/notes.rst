@@ -813,11 +813,10 @@ peaks read 13.9%, 14.3% and 15.1% under the transistors' at 0.5, 0.9 and
 spends half its swing below 1 mA. Zout is now simulated at 0.5, 1 and
 1.5 mA and the load current passes through it in bands (section 8.2). A
 single Zout, the mean over the currents of the step, read 7.5%, 10.1% and
-11.2% under the transistors. The
-transistors show a larger peak on the rising load edge than on the falling
-one at 0.9 V and 1.2 V (18.2 mV against 15.3 mV at 0.9 V) and equal peaks at
-0.5 V, which the banded model follows only in part, so the error at 0.5 V
-is the largest.
+11.2% under the transistors. The transistors show a larger peak on the
+rising load edge than on the falling one at 0.9 V and 1.2 V (18.2 mV against
+15.3 mV at 0.9 V) and equal peaks at 0.5 V, which the banded model follows
+only in part, so the error at 0.5 V is the largest.
 
 8.7 Continuation from 100 MHz
 -----------------------------

@@ -660,9 +660,14 @@ def read_status(path, specs):
     return status
 
 
+def larger_is_worse(spec):
+    """Under a max, or with no limit at all, as for an error printed only."""
+    return "max" in spec or "min" not in spec
+
+
 def judged(values, spec):
-    """The figure that the limit is held against: the largest under a max."""
-    return max(values) if "max" in spec else min(values)
+    """The figure that the limit is held against."""
+    return max(values) if larger_is_worse(spec) else min(values)
 
 
 def number(value):
@@ -684,10 +689,15 @@ def place(corner, vout):
 def summarise(spec, values):
     """Typical figure at tt and worst figure with its place, as text."""
     unit = spec.get("unit", "")
+    bench = spec["figure"].split(".")[0]
     places = {}
     for item in values:
         places.setdefault((item["corner"], item["vout"]), []).append(item["value"])
     figures = {key: judged(found, spec) for key, found in places.items()}
+
+    # the sequencer's benches run once and span their own corners
+    if bench in BENCH_NETLIST:
+        return "", f"{number(judged(list(figures.values()), spec))} {unit}"
 
     typical = [value for (corner, _), value in figures.items() if corner == "tt"]
     if not typical:
@@ -697,7 +707,7 @@ def summarise(spec, values):
     else:
         typical_text = f"{number(min(typical))} to {number(max(typical))} {unit}"
 
-    worst = worst_run(figures, largest="max" in spec)
+    worst = worst_run(figures, largest=larger_is_worse(spec))
     return typical_text, f"{number(figures[worst])} {unit} ({place(*worst)})"
 
 

@@ -101,10 +101,10 @@ def test_summarise_max_and_min_rows(order):
         {"corner": "ss_hot", "vout": "1.2", "value": 4.5},
         {"corner": "ff_cold", "vout": "0.9", "value": 0.6},
     ][::order]
-    typical, worst = datasheet.summarise({"max": 5, "unit": "ohm"}, values)
+    typical, worst = datasheet.summarise({"figure": "ac.zout_2mhz_ohm", "max": 5, "unit": "ohm"}, values)
     assert typical == "1.70 to 2.60 ohm"
     assert worst == "4.50 ohm (ss_hot, 1.2 V)"
-    typical, worst = datasheet.summarise({"min": 0.1, "unit": "ohm"}, values)
+    typical, worst = datasheet.summarise({"figure": "ac.zout_2mhz_ohm", "min": 0.1, "unit": "ohm"}, values)
     assert worst == "0.60 ohm (ff_cold, 0.9 V)"
 
 
@@ -112,9 +112,26 @@ def test_summarise_max_and_min_rows(order):
 def test_summarise_takes_the_judged_side_of_a_statistic(order):
     values = [{"corner": "tt", "vout": None, "value": -87.5},
               {"corner": "tt", "vout": None, "value": 131.7}][::order]
-    typical, worst = datasheet.summarise({"max": 8, "unit": "mV"}, values)
+    typical, worst = datasheet.summarise({"figure": "offset.max_abs_mv", "max": 8, "unit": "mV"}, values)
     assert typical == "131.7 mV"
     assert worst == "131.7 mV (tt)"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summarise_takes_the_largest_of_a_row_without_limit(order):
+    values = [{"corner": "ss_cold", "vout": None, "value": 27.2},
+              {"corner": "tt", "vout": None, "value": 32.1},
+              {"corner": "ff_hot", "vout": None, "value": 33.2}][::order]
+    typical, worst = datasheet.summarise({"figure": "model.kick_error_mv", "unit": "mV"}, values)
+    assert typical == "32.1 mV"
+    assert worst == "33.2 mV (ff_hot)"
+
+
+def test_summarise_gives_no_corner_for_the_sequencer_benches():
+    values = [{"corner": "tt", "vout": None, "value": 0.155}]
+    typical, worst = datasheet.summarise({"figure": "flow.hold_slack_ns", "min": 0, "unit": "ns"}, values)
+    assert typical == ""
+    assert worst == "0.15 ns"
 
 
 @pytest.mark.parametrize("value, text", [

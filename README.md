@@ -35,16 +35,20 @@ The signal runs from IN through the OTA and the output stage to OUT.
 
 The figures below come from the sign-off runs of `make test` (`signoff run`
 on signoff/olibuf.toml, signoff/olibuf_crossed.toml and
-signoff/olibuf_drawn.toml) in the CI run of 2026-12-21, at every
-corner of the locked limits, with 30 mismatch samples for offset. In every
-run the output stage, the pass device and the detectors are simulated from
-the extraction of their layout ("extracted" below), and the OTA, bias, level
-control and precharge from their schematics. The verdicts were SIGNOFF OPEN
-for olibuf and olibuf_drawn and SIGNOFF PASS for olibuf_crossed, with every
-failed item on signoff/pending, which gives the reason for each. The whole
-of .ci/run, in a fresh clone with an empty HOME, took 16.8 minutes on 8
-cores and 99 CPU-minutes, and no single simulation ran longer than about
-80 s.
+signoff/olibuf_drawn.toml) in the CI run of 2026-12-21 at commit 0305a62,
+at every corner of the locked limits, with 30 mismatch samples for offset.
+In every run the output stage, the pass device and the detectors are
+simulated from the extraction of their layout ("extracted" below), and the
+OTA, bias, level control and precharge from their schematics. Model figures
+come from the error-and-noise model, fed by simulations of the extracted
+buffer at the same corner in the same run. The sequencer's figures come from
+its RTL in Icarus and from its gate netlist after the OpenROAD flow. The
+verdicts were SIGNOFF OPEN for olibuf and olibuf_drawn and SIGNOFF PASS for
+olibuf_crossed, with every failed item on signoff/pending, which gives the
+reason for each. The four planted faults (two in circuits, one in the
+layout, one in the sequencer) were each caught. The whole of .ci/run, in a
+fresh clone with an empty HOME, took 14.8 minutes on 8 cores and 83
+CPU-minutes.
 
 | Row | Limit | Typical (tt) | Worst (corner) | Netlist | Status |
 |---|---|---|---|---|---|
@@ -64,6 +68,13 @@ cores and 99 CPU-minutes, and no single simulation ran longer than about
 | stability | 45 deg | 46.0 to 60.3 deg | 43.5 deg (ss_cold, 0.3 V) | extracted | pending |
 | psrr_10khz (stretch) | 50 dB | 84.0 to 89.4 dB | 73.5 dB (ss_hot, 0.5 V) | extracted | met |
 | noise (stretch) | 60 uVrms | 33.7 to 46.4 uVrms | 50.6 uVrms (ff_hot, 0.5 V) | extracted | met |
+| model_agreement, load-step peak | 15 % | 11.8 % | | model against extracted | met |
+| model_kick_error (stretch) | none | 32.1 mV | 33.2 mV (ff_hot) | model | printed |
+| logic_bench, failures | 0 | 0 | | RTL | met |
+| logic_reset, unknown outputs | 0 | 0 | | RTL | met |
+| logic_route, violations | 0 | 0 | | gate netlist | met |
+| logic_setup, slack | 0 ns | | 10.1 ns (slow) | gate netlist | met |
+| logic_hold, slack | 0 ns | | 0.155 ns (fast) | gate netlist | met |
 | outstage_zout_2mhz (drawn) | 5 ohm | 1.71 to 2.58 ohm | 4.50 ohm (ss_hot, 1.2 V) | extracted | pending |
 | pass_load_step (drawn) | 60 mV | 14.8 to 19.7 mV | 29.4 mV (ss_hot, 1.2 V) | extracted | pending |
 | r2rdet_handoff (drawn) | 0 mV | 63.9 mV | 6.2 mV (ss_cold) | extracted | pending |
@@ -72,7 +83,9 @@ The offset row is set by the transient of a hand-off at 2 mA, which the
 detectors let fall anywhere in a level of the staircase; on the other levels
 the error is 8 mV or less at every corner. The three rows of the drawn
 configuration are met, but stay open until the undrawn blocks have a layout.
-The design notes give the attempts at each unmet row.
+The design notes give the attempts at each unmet row. The datasheet
+(doc/datasheet.rst) gives every figure with its conditions, the curves and
+the model's predictions.
 
 The drawn blocks pass DRC and LVS. The table gives their areas.
 

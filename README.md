@@ -35,7 +35,7 @@ The signal runs from IN through the OTA and the output stage to OUT.
 
 The figures below come from the sign-off runs of `make test` (`signoff run`
 on signoff/olibuf.toml, signoff/olibuf_crossed.toml and
-signoff/olibuf_drawn.toml) in the CI run of 2026-12-21 at commit 0305a62,
+signoff/olibuf_drawn.toml) in the CI run of 2026-12-21 at commit b1ae121,
 at every corner of the locked limits, with 30 mismatch samples for offset.
 In every run the output stage, the pass device and the detectors are
 simulated from the extraction of their layout ("extracted" below), and the
@@ -47,7 +47,7 @@ verdicts were SIGNOFF OPEN for olibuf and olibuf_drawn and SIGNOFF PASS for
 olibuf_crossed, with every failed item on signoff/pending, which gives the
 reason for each. The four planted faults (two in circuits, one in the
 layout, one in the sequencer) were each caught. The whole of .ci/run, in a
-fresh clone with an empty HOME, took 14.8 minutes on 8 cores and 83
+fresh clone with an empty HOME, took 14.6 minutes on 8 cores and 84
 CPU-minutes.
 
 | Row | Limit | Typical (tt) | Worst (corner) | Netlist | Status |

@@ -21,6 +21,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 import measure  # noqa: E402
 import olibuf_model as model  # noqa: E402
+import stability  # noqa: E402
 
 LEVELS        = (0.5, 0.9, 1.2)          # V
 ZOUT_LOADS    = (0.5e-3, 1e-3, 1.5e-3)   # A
@@ -36,15 +37,9 @@ OFFSET_SEEDS  = range(1, 9)
 SHORT_START   = 1e-6
 SHORT_SPAN    = 10e-6
 
-# the settings of the plain deck benches, kit compatibility mode included,
-# and the project root for their relative includes
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-setcs sourcepath = ( $sourcepath '{root}' )
-"""
+# the stability bench's settings, and the project root for the relative
+# includes of the deck bodies
+SPICEINIT = stability.SPICEINIT + "setcs sourcepath = ( $sourcepath '{root}' )\n"
 
 
 class BenchError(Exception):

@@ -69,7 +69,11 @@ class Density:
     value: np.ndarray
 
 
-def _read_rows(path, width):
+# the model's fits and interpolation want a few points a decade
+LEAST_ROWS = 10
+
+
+def _read_rows(path, width, least_rows):
     if not os.path.isfile(path):
         raise ModelError(f"{path}: missing")
     with open(path) as handle:
@@ -84,19 +88,21 @@ def _read_rows(path, width):
             rows.append([float(field) for field in fields])
         except ValueError as error:
             raise ModelError(f"{path}:{number}: {error}") from None
-    if len(rows) < 10:
-        raise ModelError(f"{path}: {len(rows)} rows, at least 10 needed")
+    if len(rows) < least_rows:
+        raise ModelError(f"{path}: {len(rows)} rows, at least {least_rows} needed")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise ModelError(f"{path}: values that are not finite")
     if data[0, 0] <= 0 or np.any(np.diff(data[:, 0]) <= 0):
         raise ModelError(f"{path}: frequencies must be positive and rising")
-    return data
+    return lines[0], data
 
 
-def read_response(path):
+def read_response(path, least_rows=LEAST_ROWS):
     """A wrdata table of one complex vector: frequency, real, imaginary."""
-    data = _read_rows(path, 3)
+    names, data = _read_rows(path, 3, least_rows)
+    if names[1] != names[2]:
+        raise ModelError(f"{path}: columns {names}, expected one complex vector")
     value = data[:, 1] + 1j * data[:, 2]
     if np.any(value == 0):
         raise ModelError(f"{path}: zero response")
@@ -105,7 +111,7 @@ def read_response(path):
 
 def read_density(path):
     """A wrdata table of onoise_spectrum: frequency, density."""
-    data = _read_rows(path, 2)
+    _, data = _read_rows(path, 2, LEAST_ROWS)
     if np.any(data[:, 1] <= 0):
         raise ModelError(f"{path}: density must be positive")
     return Density(data[:, 0], data[:, 1])

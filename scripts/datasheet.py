@@ -28,7 +28,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
 import measure  # noqa: E402
+import olibuf_model  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
@@ -53,26 +55,11 @@ WIDTH_IN, HEIGHT_IN, DPI = 8.0, 5.0, 100
 
 def read_complex(path):
     """Frequency and complex values of a wrdata file of one AC vector."""
-    if not os.path.isfile(path):
-        raise DatasheetError(f"{path}: missing")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise DatasheetError(f"{path}: fewer than two rows of data")
-    names = lines[0]
-    if len(names) != 3 or names[0].lower() != "frequency" or names[1] != names[2]:
-        raise DatasheetError(f"{path}: columns {names}, expected frequency and one complex vector")
-    if any(len(fields) != 3 for fields in lines[1:]):
-        raise DatasheetError(f"{path}: rows with other than 3 fields")
     try:
-        data = np.array([[float(field) for field in fields] for fields in lines[1:]])
-    except ValueError as error:
-        raise DatasheetError(f"{path}: {error}") from None
-    if not np.all(np.isfinite(data)):
-        raise DatasheetError(f"{path}: values that are not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise DatasheetError(f"{path}: frequency does not rise")
-    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+        response = olibuf_model.read_response(path, least_rows=2)
+    except olibuf_model.ModelError as error:
+        raise DatasheetError(str(error)) from None
+    return response.frequency, response.value
 
 
 def read_csv(path, names):

@@ -6,7 +6,7 @@ SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 CONFIG  := signoff/olibuf.toml
-CONFIGS := signoff/olibuf.toml signoff/olibuf_crossed.toml signoff/olibuf_drawn.toml
+CONFIGS := signoff/olibuf.toml signoff/olibuf_crossed.toml signoff/olibuf_drawn.toml signoff/olibuf_own.toml
 CORNER  ?= tt
 SIM     := signoff sim $(CONFIG)
 PYTHON  ?= python3
@@ -24,7 +24,7 @@ SIMCONFIG = $(if $(filter $(CORNER),$(CROSSED)),signoff/olibuf_crossed.toml,$(CO
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all run test deps-run deps-test rtl gmid $(BENCHES) $(BLOCKS) seq flow kicks pd_pulse overrange vout-sweep mismatch crossed-blocks kick-train clean
+.PHONY: all run test deps-run deps-test rtl gmid $(BENCHES) $(BLOCKS) track seq flow kicks pd_pulse overrange vout-sweep mismatch crossed-blocks kick-train clean
 
 all: rtl
 
@@ -106,6 +106,11 @@ test: deps-test rtl pex
 
 $(BENCHES): rtl pex
 	signoff sim $(SIMCONFIG) $@ --corner $(CORNER)
+
+# the track row and its loads live in the project's own configuration,
+# which holds the locked and the crossed corners
+track: rtl pex
+	signoff sim signoff/olibuf_own.toml $@ --corner $(CORNER)
 
 # block testbenches probe devices by name, so they run on the schematics
 $(PLAIN): rtl

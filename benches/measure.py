@@ -258,6 +258,62 @@ def bench_offset(folder):
     emit("max_abs_mv", float(np.max(errors)) * 1e3)
 
 
+TRACK_DWELL = 1.1e-6
+TRACK_STEP = 0.04
+TRACK_READ_AFTER = 0.4e-6
+TRACK_RAMP = (0.45, 1.15, 0.05e6)
+TRACK_HOLD = 1.5e-6
+
+
+def track_windows(vdd):
+    """Read windows of the track bench: staircase levels, then the ramps.
+
+    Returns (levels, ramps). Each level is (start, stop, IN) for the part of
+    the level after the first TRACK_READ_AFTER, each ramp (start, stop).
+    """
+    steps = math.floor((vdd - 0.6) / TRACK_STEP + 0.5)
+    if steps < 1:
+        raise MeasureError(f"no staircase at AVDD {vdd:g} V")
+    stair = (vdd - 0.6) / steps
+    levels = []
+    for k in range(2 * steps + 1):
+        start = k * TRACK_DWELL
+        height = 0.3 + stair * (k if k <= steps else 2 * steps - k)
+        # each level ends 2 ns early, clear of the next step
+        levels.append((start + TRACK_READ_AFTER, start + TRACK_DWELL - 2e-9, height))
+    low, high, rate = TRACK_RAMP
+    up = (2 * steps + 1) * TRACK_DWELL + TRACK_HOLD
+    down = up + (high - low) / rate + TRACK_HOLD
+    ramps = [(up, up + (high - low) / rate), (down, down + (high - low) / rate)]
+    return levels, ramps
+
+
+def bench_track(folder):
+    table = read_table(os.path.join(folder, "track.dat"))
+    t, vin, out, avdd = (column(table, name) for name in ("time", "in", "out", "avdd"))
+    levels, ramps = track_windows(float(np.median(avdd)))
+    if t[-1] < ramps[-1][1]:
+        raise MeasureError(f"run ends at {t[-1]:g} s, before the last ramp ends")
+    error = out - vin
+
+    # every level must sit where the staircase puts it
+    for start, stop, height in levels:
+        if abs(window_mean(t, vin, start, stop) - height) > 2e-3:
+            raise MeasureError(f"IN is not at {height:.4f} V from {start:g} to {stop:g} s")
+    peaks = np.array([window_peak(t, error, start, stop) for start, stop, _ in levels])
+    half = len(levels) // 2
+    emit("stair_up_mv", float(np.max(peaks[:half + 1])) * 1e3)
+    emit("stair_down_mv", float(np.max(peaks[half + 1:])) * 1e3)
+    emit("stair_worst_level_v", levels[int(np.argmax(peaks))][2])
+
+    worst = float(np.max(peaks))
+    for label, (start, stop) in zip(("up", "down"), ramps):
+        peak = window_peak(t, error, start, stop)
+        emit(f"ramp_{label}_mv", peak * 1e3)
+        worst = max(worst, peak)
+    emit("track_error_mv", worst * 1e3)
+
+
 def complex_column(table, name):
     return column(table, f"{name}_re") + 1j * column(table, f"{name}_im")
 
@@ -565,6 +621,7 @@ BENCHES = {
     "wakeup": bench_wakeup,
     "loadstep": bench_loadstep,
     "offset": bench_offset,
+    "track": bench_track,
     "stability": bench_stability,
     "handoff": bench_handoff,
     "kicks": bench_kicks,

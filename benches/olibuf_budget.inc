@@ -19,7 +19,7 @@ Xbias  AVDD_bias AVSS IBIAS enb enb_n ena ena_n iotap iotan iosp iosn idetp idet
 +      olibuf_bias
 Xota   AVDD_ota AVSS IN INN GN X GP iotap iotan ena ena_n
 +      olibuf_ota
-Xout   AVDD_out AVSS OUT GN GP X sw1 sw1_n sw2 sw2_n iosp iosn ena ena_n G
+Xout   AVDD_out AVSS OUT GN GP X sw1 sw2 iosp iosn ena ena_n G
 +      olibuf_outstage
 Xpass  AVDD_pass OUT G
 +      olibuf_pass

@@ -22,7 +22,7 @@ Xbias  AVDD AVSS IBIAS enb enb_n ena ena_n iotap iotan iosp iosn idetp idetn
 +      olibuf_bias
 Xota   AVDD AVSS IN inn_ota GN X GP iotap iotan ena ena_n
 +      olibuf_ota
-Xout   AVDD AVSS OUT GN GP X sw1 sw1_n sw2 sw2_n iosp iosn ena ena_n g_drive
+Xout   AVDD AVSS OUT GN GP X sw1 sw2 iosp iosn ena ena_n g_drive
 +      olibuf_outstage
 Xpass  AVDD OUT g_pass
 +      olibuf_pass

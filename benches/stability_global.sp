@@ -21,7 +21,10 @@ RCLS   en_src   CLOSE    1k
 RPRE   off_src  PRE      1k
 
 * The operating point can settle on a zero-current bias state without a hint.
-.nodeset v(IBIAS)=0.7
+* Started from zero, the transient operating point at ff_cold, 0.3 V and no
+* load settled with OUT 0.2 V above IN, the OTA at its low rail and MNSF
+* off, so OUT and both sides of the break start at the level.
+.nodeset v(IBIAS)=0.7 v(OUT)={vout} v(x)={vout} v(y)={vout}
 
 XG     AVDD 0 IN OUT IBIAS EN_BIAS EN_AMP PRE CLOSE x y g g
 +      s1 s1n s2 s2n s1 s1n s2 s2n olibuf_open

@@ -14,7 +14,7 @@ Xbias  AVDD AVSS IBIAS enb enb_n ena ena_n iotap iotan iosp iosn idetp idetn
 +      olibuf_bias
 Xota   AVDD AVSS IN INN GN X GP iotap iotan ena ena_n
 +      olibuf_ota
-Xout   AVDD AVSS OUT GN GP X sw1 sw1_n sw2 sw2_n iosp iosn ena ena_n G
+Xout   AVDD AVSS OUT GN GP X sw1 sw2 iosp iosn ena ena_n G
 +      olibuf_outstage
 Xpass  AVDD OUT G
 +      olibuf_pass

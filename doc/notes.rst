@@ -50,9 +50,10 @@ megahertz and the OTA's output holds the gates (section 2.11).
 ----------------------------
 
 OUT jumped 350 mV when SW2 opened, because Ib returned to the fold before GP
-had slewed down at the stack current. Ib now leaves the fold at once and
-returns over about 120 ns (SW1) and 170 ns (SW2). The worst step left in the
-block testbench is 36 mV.
+had slewed down at the stack current. Ib was then made to leave the fold at
+once and return over about 120 ns (SW1) and 170 ns (SW2), which left a step
+of 36 mV in the block testbench. That switching was replaced by the one of
+section 2.20.
 
 2.5 Local loop resonance with MPSF alone
 ----------------------------------------
@@ -208,7 +209,10 @@ so FN collapses, MP1 cuts off and G falls until MPCS sources more than 1 mA.
 The hand-off bench shows the same cycle where its ramps hand the followers
 to the detectors at 0.3 V and 0 mA. An antiparallel pair of lvt diodes from
 X to OUT did not stop it. A faster pull-down or an X clamp nearer to OUT is
-needed.
+needed. With the stage of section 2.20, kicks of 5 pC and 10 pC at IN 0.3 V
+and no load died out at tt, ss_cold, ff_cold and ff_hot (a kick deck run on
+the schematics during that work, not kept in the repository). ss_hot and the
+extracted blocks were not run, so the entry stays open.
 
 2.17 Detectors undecided after wake-up
 --------------------------------------
@@ -226,8 +230,8 @@ before 2 us. The track error is 0.25 mV to 1.85 mV at the five corners and
 wake-up settles in 1.55 us to 1.59 us with at most 0.4 mV of overshoot
 (function and wakeup benches, extracted).
 
-2.18 Hand-off transient at 2 mA (open)
---------------------------------------
+2.18 Hand-off transient at 2 mA
+-------------------------------
 
 When SW1 or SW2 switches a follower off, Ib leaves its fold at once while
 the follower carries only part of it in the both-on state, so the G node
@@ -239,7 +243,9 @@ switch 0.1 us to 1.5 us after a small overdrive, so the transient can fall
 at any point of a level. Slowing the removal of Ib from the fold (XT1P at
 W = 0.5 um, L = 2 um and XT2N at W = 0.42 um, L = 4 um) made the
 hand-off bench's OUT error 343 mV at 0 mA and 709 mV at 2 mA at tt, against
-47 mV and 37 mV (schematic), and was taken back.
+47 mV and 37 mV (schematic), and was taken back. The same step set the
+track error of section 2.20 at 0 and 1 mA, and the stage of that section
+removed it.
 
 2.19 Wake-up at no load (open)
 ------------------------------
@@ -250,6 +256,79 @@ OUT rises to about 1.7 V before the 150 uA sink brings it down to IN about
 0.3 us later (function bench at tt, IN 0.9 V, extracted). The wake-up row,
 at 1 mA, sees none of it. A G release that follows the local loop, or a
 sink that is stronger during PRE, would remove it.
+
+2.20 Hand-off in small steps
+----------------------------
+
+The track bench (section 5.12) moves IN in 40 mV levels and on 50 mV/us
+ramps across the hand-off. On the stage as it stood before, which switched a
+follower off by shorting its bias diode (SW1 from GN to X, SW2 from X to GP)
+and took Ib out of the fold at once, it read 22.8 mV to 61.6 mV on the
+schematics and 26.7 mV to 322 mV with the drawn blocks extracted, over five
+locked and four crossed corners at 0, 1 and 2 mA, against 8 mV. Three causes
+showed in the waveforms:
+
+- Ib left the fold at the switch edge while the follower still carried only
+  part of it, so G took a current step (section 2.18). The detectors switch
+  0.1 us to 1.5 us after a small overdrive, so the step landed after IN had
+  settled, at 0 and 1 mA as well as at 2 mA.
+- The collapsed follower gate had to slew back by a Vgs at the diode current
+  when it was released, about 200 ns at ss_cold, and the other follower was
+  switched off before that, so for a moment neither conducted.
+- Shorting a diode moved the charge of its 5 pF bypass capacitor (section
+  2.3) into X at each edge.
+
+SW1 and SW2 now switch the followers' drains and leave GN, X and GP alone.
+MNSF's drain FQ joins the fold FN through SW1, and MPSF's drain FS joins FP
+through SW2, so a released follower conducts as soon as its drain is joined,
+with its gate already at its Vgs. Ib of MNSF comes into FQ through XSW1I,
+which shares SW1's gate with its source higher, so on a rising gate SW1
+opens before Ib leaves MNSF and on a falling gate Ib is back before SW1
+closes. While SW2 is open XSW2O joins FS to OUT, and the sink Ib draws from
+OUT in place of MPSF. XSW2O closes only once SW2 has stopped conducting and
+opens as soon as sw2 falls. The gates G1F and G2F ramp at 2.5 uA into 1 pF,
+so each switch hands the difference between Ib and its follower's current to
+the fold as a ramp, the same at every corner. Small copies of the switches
+(XK1, XK2) sense whether each one conducts, and the stage opens a switch
+only while the other conducts, on top of the detectors' interlock.
+
+With the drawn blocks extracted and the others on their schematics, the
+track bench now reads 3.2 mV to 8.87 mV over the same 27 points, over the
+limit at ff_hot at 0 mA (8.87 mV) and 1 mA (8.31 mV); section 6.3 gives the
+attempts. The hand-off bench's OUT error at 0 mA fell from 31 mV to 63 mV to
+5.0 mV to 10.9 mV at the five locked corners (extracted). The stage grew
+from 43,395 um2 to 53,174 um2, with two rows of switch logic and clamps
+added across its width.
+
+2.21 Fold lead lost with the follower drains
+--------------------------------------------
+
+MNSF and MPSF are 1200 um wide with their bodies on OUT, and while their
+drains sat on FN and FP their drain junctions carried a fast OUT step into
+the folds, and through MP1 and MN1 into G, ahead of the followers. With the
+drains on FQ and FS behind the switches that lead was gone, and the local
+margin at ss_cold, 0.3 V and 1 mA fell from 52 deg to 30 deg (stability
+bench, schematic). XCFN (0.5 pF, FN to OUT) and XCFP (1 pF, FP to OUT)
+restore it. With 1 pF on FN as well, a release of OUT from 0.4 V above IN at
+0.3 V and no load ran into a limit cycle at ff_cold (a release deck run on
+the schematics during that work, not kept in the repository), so FN has
+0.5 pF.
+
+2.22 Offset samples past a reach at the cold corners (open)
+-----------------------------------------------------------
+
+With the stage of section 2.20 the offset bench (30 samples, extracted)
+reads 3 sigma of 6.2 mV at tt, 6.7 mV at ss_hot and 9.9 mV at ff_hot, but
+171.0 mV at ss_cold and 145.8 mV at ff_cold, where one sample reads 289 mV
+and 243 mV. In those samples a level of the staircase takes IN past the
+reach of the follower in use before the hand-off has ended, OUT clips, the
+OTA drives X to a rail, and OUT dives when the other follower takes over.
+The same run on the schematics read 13.4 mV at ss_cold, its worst sample
+18.2 mV. The cold corners have the narrowest overlap (the hand-off margin is
+6.7 mV at ss_cold), and the gate ramps add their time to the detectors'
+delay. A faster ramp (more than 2.5 uA) brings back the G step of section
+2.18; a slower one (2 uA) raised the schematic figure at ss_cold to
+221.7 mV.
 
 3 OTA and bias
 ==============
@@ -512,10 +591,34 @@ the follower current by device name has no value there. The hand-off bench
 prints the follower gate drives from the stage's ports instead, and the
 block testbenches, which probe devices by name, run on the schematics.
 
+5.12 Track bench
+----------------
+
+The function bench steps IN by 0.6 V or more, so the detectors switch during
+the edge, and it reads only the last 200 ns of each 2 us level. It could not
+see a hand-off that lands after IN has settled. The track bench
+(benches/track.sp) holds the core in its READY state, feeds IN through
+1 kOhm and moves it in 40 mV levels of 1.1 us from 0.3 V to AVDD-0.3 V and
+back, then on ramps of 50 mV/us between 0.45 V and 1.15 V, with 0, 1 or 2 mA
+and 50 pF on OUT. It prints the largest |OUT-IN| after the first 0.4 us of
+each level and over each ramp. Its row, with the 8 mV of the specification,
+is held by the project's own configuration (signoff/olibuf_own.toml) at the
+five locked and the four crossed corners.
+
+5.13 Stuck operating point in the global loop deck
+--------------------------------------------------
+
+With the stage of section 2.20, the transient operating point of the
+global loop deck at ff_cold, 0.3 V and 0 mA settled with OUT 0.2 V above IN,
+the OTA at its low rail and MNSF off, and the margin read there belonged to
+no working state. The deck now sets OUT and both sides of the break at X to
+the level as nodesets, and the point solves with OUT at IN.
+
 6 Rows not met
 ==============
 
-Two rows of the specification stay unmet after three attempts each. Every
+Two rows of the specification and the track row of the project's own
+configuration stay unmet after three attempts each. Every
 figure below comes from the sign-off benches with the output stage, the pass
 device and the detectors extracted and the other blocks on their schematics,
 unless a line says otherwise.
@@ -546,6 +649,11 @@ ss_hot, 4.2 mV at ff_cold and 8.0 mV at ff_hot (the same runs, read with
 staircase_errors). The row is set by the hand-off transient of section 2.18,
 not by the input pair.
 
+5. Hand-off stage of section 2.20: 6.2 mV at tt, 6.7 mV at ss_hot, 9.9 mV
+   at ff_hot, 145.8 mV at ff_cold and 171.0 mV at ss_cold (``signoff sim
+   signoff/olibuf.toml offset`` at the five corners before the closing
+   commit). The cold figures come from one sample each (section 2.22).
+
 6.2 Stability
 -------------
 
@@ -573,8 +681,52 @@ the second adds lag to the OTA, and the global loop at ff_cold, where the
 OTA crosses over at 15 MHz, has no phase to spare for either. On the
 schematic a 1:48 G diode and a 12 pF hold on X were also tried (section
 2.14). XRZ stays at 2 kOhm and the hold at 4.5 pF, the best least margin of
-the four. The kick damping printed beside each margin is 0.13 to 0.19 at
+the four. The kick damping printed beside each margin was 0.13 to 0.19 at
 0 mA where MNSF works alone, which is less than the margins suggest.
+
+With the stage of section 2.20 and the same XRZ and hold, the least margins
+are 38.6 deg at ff_cold 0.9 V in the global loop at 0 mA, 43.2 deg at
+ss_cold 0.3 V and 44.5 deg at ss_cold 0.7 V in the local loop at 1 mA, and
+45.4 deg or more at every other point, with kick dampings of 0.12 to 0.29
+at 0 mA (``signoff sim signoff/olibuf.toml stability`` at the five corners
+before the closing commit). At ff_cold 0.9 V lies inside the detectors'
+hysteresis band and the operating point has MNSF alone. MPSF then sits with
+its drain on OUT through XSW2O and no current, and its channel, from GP to
+OUT, with the 5 pF from X to GP, couples X to OUT around MNSF. tt, ss_hot
+and ff_hot stay at 46.0 deg or more.
+
+6.3 Track error
+---------------
+
+The row of the project's own configuration takes the largest |OUT-IN| of
+the track bench (section 5.12) at 0, 1 and 2 mA at the five locked and four
+crossed corners (limit 8 mV, 27 points). Before the attempts it read 26.7 mV
+to 322 mV (extracted) and 22.8 mV to 61.6 mV (schematic).
+
+1. Drains switched as in section 2.20, with the switch gates driven through
+   RC links and no make-before-break inside the stage: 6.8 mV or less on the
+   schematics, but the local margin at ss_cold 0.3 V and 1 mA fell to
+   30 deg (section 2.21), and the global margin at ff_hot, 0.3 V and 0 mA
+   to 34 deg while MNSF, pinned with its drain cut, still passed Ib into
+   OUT.
+2. Lead capacitors XCFN and XCFP, Ib of MNSF cut by XSW1I on SW1's gate, and
+   RC gate links of about 550 kOhm and 1 pF: 7.53 mV at worst (ff_hot,
+   2 mA), every point met with the drawn blocks extracted, but the offset
+   row at ss_cold read 892.9 mV (3 sigma of 30 samples, extracted), because
+   the RC links reached SW1's threshold about 1 us late at ss_cold.
+3. The RC links replaced by current-starved gate drivers of 2.5 uA into
+   1 pF, with make-before-break from the sensing copies XK1 and XK2: 3.2 mV
+   to 7.8 mV at 25 points, and 8.87 mV at ff_hot, 0 mA and 8.31 mV at
+   ff_hot, 1 mA, both on the staircase down through 0.615 V (``signoff sim
+   signoff/olibuf_own.toml track`` at every corner and load, extracted, run
+   before the closing commit). The offset row at ss_cold on the schematics
+   fell to 13.4 mV against 110.5 mV with the RC links.
+
+The third attempt is the circuit kept, the best least figure of the three
+that also keeps the other rows. The error left at ff_hot comes on the way
+down through 0.615 V, where SW2 hands MNSF over to MPSF; its cause was not
+taken further. A slower ramp (2 uA) cost the offset row at ss_cold
+(section 2.22).
 
 
 7 Sequencer testbench and flow

@@ -36,30 +36,60 @@ array set size {
     XCDP    {mim     50     50}
     XMFN0   {pfet    0.25   5     13}
     XMFNS   {pfet    0.25   5     15}
-    XMSW1F  {pfet    0.15   10    1}
+    XSW1I   {pfet    0.15   10    1}
+    XSW1    {pfet    0.15   10    4}
     XMP1    {pfet    0.15   3.5   10}
     XMFP0   {nfet    0.5    2     12}
     XMFPS   {nfet    0.5    2     14}
-    XMSW2F  {nfet    0.15   10    1}
-    XMSW2O  {nfet    0.15   10    1}
+    XSW2    {nfet    0.15   10    2}
+    XSW2O   {nfet    0.15   10    1}
     XMN1    {nfet    0.15   2     17}
+    XCFN    {mim     16     16}
+    XCFP    {mim     23     23}
     XMSNK   {nfet    0.5    2     15}
     XMPG    {pfet    0.18   4.67  1}
     XRZ     {res     1      5}
     XCZ     {mim     100    100}
-    XT1P    {pfet    0.25   4     1}
-    XT1R    {res     0.35   148}
+    XK1     {pfet    0.25   1     1}
+    XK1L    {nfet    2      0.42  1}
+    XK2     {nfet    0.25   0.5   1}
+    XK2L    {pfet    2.5    0.42  1}
+    XC1P    {pfet    0.25   1     1}
+    XC1N    {nfet    0.25   0.5   1}
+    XC1Q    {pfet    0.25   1     1}
+    XC1M    {nfet    0.25   0.5   1}
+    XC2P    {pfet    0.25   1     1}
+    XC2N    {nfet    0.25   0.5   1}
+    XA1PA   {pfet    0.25   1     1}
+    XA1PB   {pfet    0.25   1     1}
+    XA1NA   {nfet    0.25   1     1}
+    XA1NB   {nfet    0.25   1     1}
+    XA1P    {pfet    0.25   2     1}
+    XA1U    {pfet    0.25   1.25  1}
+    XA1N    {nfet    0.25   1     1}
+    XA1D    {nfet    0.5    0.5   1}
+    XA2PA   {pfet    0.25   2     1}
+    XA2PB   {pfet    0.25   2     1}
+    XA2NA   {nfet    0.25   1     1}
+    XA2NB   {nfet    0.25   1     1}
+    XA2U    {pfet    0.25   1.25  1}
+    XA2D    {nfet    0.5    0.5   1}
     XT1C    {mim     22     22}
-    XT2N    {nfet    0.25   4     1}
-    XT2R    {res     0.35   250}
     XT2C    {mim     22     22}
-    XT3P    {pfet    0.25   4     1}
-    XT3R    {res     0.35   250}
-    XT3C    {mim     22     22}
-    XSW1N   {nfetlvt 0.42   4     1}
-    XSW1P   {pfet    0.15   4     1}
-    XSW2N   {nfetlvt 0.42   4     1}
-    XSW2P   {pfet    0.15   4     1}
+    XO2P    {pfet    4      0.42  1}
+    XO2N    {nfet    0.15   4     1}
+    XA3PA   {pfet    0.25   1     1}
+    XA3PB   {pfet    0.25   1     1}
+    XA3NA   {nfet    0.25   1     1}
+    XA3NB   {nfet    0.25   1     1}
+    XA3P    {pfet    0.25   1     1}
+    XA3T    {pfet    1.25   0.5   1}
+    XA3N    {nfet    0.25   0.5   1}
+    XA3S    {nfet    1      0.42  1}
+    XPDK1   {pfet    0.25   1     1}
+    XPDK2   {nfet    0.25   1     1}
+    XPDS1   {nfet    0.25   1     1}
+    XPDS2   {pfet    0.25   1     1}
     XPDBP   {pfet    0.25   1     1}
     XPDBN   {nfet    0.5    1     1}
     XPDV1   {pfet    0.25   1     1}
@@ -720,10 +750,11 @@ proc olibuf_pass {} {
 # ---------------------------------------------------------------------------
 # olibuf_outstage
 # ---------------------------------------------------------------------------
-# Rows from the bottom: NMOS fold sinks, MNSF/MND in their deep n-well,
-# MPSF/MPD in their n-well, PMOS fold sources and G load, PMOS switches and
-# clamps, NMOS switches and clamps, resistors. Straps on the right, then a
-# column of capacitors, and XCZ above them all.
+# Rows from the bottom: NMOS fold sinks and SW2, MNSF/MND in their deep
+# n-well, MPSF/MPD in their n-well, PMOS fold sources, SW1 and the G load,
+# PMOS switch logic and clamps, NMOS switch logic and clamps, resistors.
+# Each logic row takes its nets from the channel above it. Straps on the
+# right, then a column of capacitors, and XCZ above them all.
 
 proc olibuf_outstage {} {
     start_cell olibuf_outstage
@@ -731,85 +762,99 @@ proc olibuf_outstage {} {
 
     channel c0 {AVSS NB2}
     channel c1 {iosn VB1 FP FS G VB2 G2F G2O OUT X}
-    channel c2 {FN GN AVDD}
-    channel c3 {FP GP X OUT AVDD}
-    channel c4 {VB2 FN FQ NB1 G1F G2O iosp G VB1 sw1_n sw2_n}
-    channel c5 {ena AVDD GN X GP OUT}
-    channel c6 {iosn ena_n VB2 AVSS sw1 sw2 G2F NB1 NB2 G}
-    channel c7 {AVDD AVSS GZ G1F sw2_n G2O}
+    channel c2 {FQ GN AVDD}
+    channel c3 {FS GP X OUT AVDD}
+    channel c4 {VB2 FN FQ FI NB1 G1F iosp G VB1}
+    channel c5 {ena AVDD GN GP OUT iosp VB1 G G1F FN K1 K2 L1Cn L1C L2C T1N
+                sw1 sw2 L2F G2F G2N G2O A1U A2U A3T}
+    channel c6 {iosn ena_n AVSS GN GP OUT VB2 FP K1 K2 L1Cn L1C L2C T1N G1F
+                sw1 sw2 L2F G2F G2N G2O A1M A2M A3M A1D A2D A3S NB1 NB2 G}
+    channel c7 {AVDD AVSS GZ}
 
-    # fold sinks, MN1 and the sink switches
+    # fold sinks, MN1 and SW2
     place_channel c0
     set nfold {XMBN {iosn iosn AVSS} XMB1 {VB1 iosn AVSS} XMFP0 {FP iosn AVSS}
                XMFPS {FS iosn AVSS} XMSNK {OUT iosn AVSS}}
     row c0 c1 n AVSS [list \
         [list 0 XMSNK [centroid {XMSNK XMFPS XMFP0 XMB1 XMBN}] $nfold bar 1] \
         [list 0 XMN1 [around XMN1 XMN1R] {XMN1 {G VB2 FP} XMN1R {VB2 VB2 NB2}} bar 1] \
-        [list 0 XMSW2F XMSW2F {XMSW2F {FP G2F FS}}] \
-        [list 0 XMSW2O XMSW2O {XMSW2O {OUT G2O FS}}]]
+        [list 0 XSW2 {XSW2 XSW2} {XSW2 {FP G2F FS}}] \
+        [list 0 XSW2O XSW2O {XSW2O {OUT G2O FS}}]]
 
     # MNSF and MND
     place_channel c1
     row c1 c2 iso OUT [list \
-        [list 0 XMNSF [centroid {XMNSF XMND}] {XMNSF {FN GN OUT} XMND {GN GN X}} bar 1]]
+        [list 0 XMNSF [centroid {XMNSF XMND}] {XMNSF {FQ GN OUT} XMND {GN GN X}} bar 1]]
 
     # MPSF and MPD
     place_channel c2
     row c2 c3 p OUT [list \
-        [list 0 XMPSF [centroid {XMPSF XMPD}] {XMPSF {FP GP OUT} XMPD {GP GP X}} bar 1]]
+        [list 0 XMPSF [centroid {XMPSF XMPD}] {XMPSF {FS GP OUT} XMPD {GP GP X}} bar 1]]
 
-    # fold sources, MP1 and the G load
+    # fold sources, MP1, SW1 and the G load
     place_channel c3
     set pfold {XMBP {iosp iosp AVDD} XMB2 {VB2 iosp AVDD} XMFN0 {FN iosp AVDD}
-               XMFNS {FQ iosp AVDD}}
+               XMFNS {FI iosp AVDD}}
     row c3 c4 p AVDD [list \
         [list 0 XMFNS [centroid {XMFNS XMFN0 XMB2 XMBP}] $pfold bar 1] \
         [list 0 XMP1 [around XMP1 XMP1R] {XMP1 {G VB1 FN} XMP1R {VB1 VB1 NB1}} bar 1] \
-        [list 0 XMSW1F XMSW1F {XMSW1F {FN G1F FQ}}] \
-        [list 0 XMPG XMPG {XMPG {G G AVDD}}] \
-        [list 0 XT1P XT1P {XT1P {G1F sw1_n AVDD}}] \
-        [list 0 XT3P XT3P {XT3P {G2O sw2_n AVDD}}]]
+        [list 0 XSW1I XSW1I {XSW1I {FQ G1F FI}}] \
+        [list 0 XSW1 [lrepeat 4 XSW1] {XSW1 {FN G1F FQ}}] \
+        [list 0 XMPG XMPG {XMPG {G G AVDD}}]]
 
-    # PMOS switches and clamps
+    # PMOS switch logic and clamps
     place_channel c4
-    row c4 c5 p AVDD [list \
-        [list 0 XSW1P XSW1P {XSW1P {GN sw1_n X}}] \
-        [list 0 XSW2P XSW2P {XSW2P {X sw2_n GP}}] \
-        [list 0 XPDBP XPDBP {XPDBP {iosp ena AVDD}}] \
-        [list 0 XPDV1 XPDV1 {XPDV1 {VB1 ena AVDD}}] \
-        [list 0 XPDG XPDG {XPDG {G ena AVDD}}] \
-        [list 0 XPDNP XPDNP {XPDNP {GN ena OUT}}] \
-        [list 0 XPDPP XPDPP {XPDPP {GP ena OUT}}]]
+    row c4 c5 p AVDD [singles \
+        {XPDBP XPDV1 XPDG XPDNP XPDPP XPDK1 XPDS2 XK1 XK2L XC1P XC1Q XC2P
+         XA1PA XA1PB XA1P XA1U XA2PA XA2PB XA2U XO2P XA3PA XA3PB XA3P XA3T} \
+        {XPDBP {iosp ena AVDD} XPDV1 {VB1 ena AVDD} XPDG {G ena AVDD}
+         XPDNP {GN ena OUT} XPDPP {GP ena OUT} XPDK1 {K1 ena AVDD}
+         XPDS2 {G2F ena AVDD} XK1 {K1 G1F FN} XK2L {K2 iosp AVDD}
+         XC1P {L1Cn K1 AVDD} XC1Q {L1C L1Cn AVDD} XC2P {L2C K2 AVDD}
+         XA1PA {T1N sw1 AVDD} XA1PB {T1N L2C AVDD} XA1P {G1F T1N A1U}
+         XA1U {A1U iosp AVDD} XA2PA {G2F sw2 A2U} XA2PB {G2F L1C A2U}
+         XA2U {A2U iosp AVDD} XO2P {L2F G2F AVDD} XA3PA {G2N sw2 AVDD}
+         XA3PB {G2N L2F AVDD} XA3P {G2O G2N A3T} XA3T {A3T iosp AVDD}}]
 
-    # NMOS switches and clamps
+    # NMOS switch logic and clamps
     place_channel c5
-    row c5 c6 n AVSS [list \
-        [list 0 XSW1N XSW1N {XSW1N {GN sw1 X}}] \
-        [list 0 XSW2N XSW2N {XSW2N {X sw2 GP}}] \
-        [list 0 XPDBN XPDBN {XPDBN {iosn ena_n AVSS}}] \
-        [list 0 XPDV2 XPDV2 {XPDV2 {VB2 ena_n AVSS}}] \
-        [list 0 XPDNN XPDNN {XPDNN {GN ena_n OUT}}] \
-        [list 0 XPDPN XPDPN {XPDPN {GP ena_n OUT}}] \
-        [list 0 XT2N XT2N {XT2N {G2F sw2 AVSS}}]]
+    row c5 c6 n AVSS [singles \
+        {XPDBN XPDV2 XPDNN XPDPN XPDK2 XPDS1 XK1L XK2 XC1N XC1M XC2N
+         XA1NA XA1NB XA1N XA1D XA2NA XA2NB XA2D XO2N XA3NA XA3NB XA3N XA3S} \
+        {XPDBN {iosn ena_n AVSS} XPDV2 {VB2 ena_n AVSS} XPDNN {GN ena_n OUT}
+         XPDPN {GP ena_n OUT} XPDK2 {K2 ena_n AVSS} XPDS1 {G1F ena_n AVSS}
+         XK1L {K1 iosn AVSS} XK2 {K2 G2F FP} XC1N {L1Cn K1 AVSS}
+         XC1M {L1C L1Cn AVSS} XC2N {L2C K2 AVSS} XA1NA {T1N sw1 A1M}
+         XA1NB {A1M L2C AVSS} XA1N {G1F T1N A1D} XA1D {A1D iosn AVSS}
+         XA2NA {G2F sw2 A2M} XA2NB {A2M L1C A2D} XA2D {A2D iosn AVSS}
+         XO2N {L2F G2F AVSS} XA3NA {G2N sw2 A3M} XA3NB {A3M L2F AVSS}
+         XA3N {G2O G2N A3S} XA3S {A3S iosn AVSS}}]
 
     # resistors
     place_channel c6
     row c6 c7 n AVSS [list \
         [list 0 res XR1 NB1 AVDD] \
         [list 0 res XR2 NB2 AVSS] \
-        [list 0 res XRZ G GZ] \
-        [list 0 res XT1R sw1 G1F] \
-        [list 0 res XT2R G2F sw2_n] \
-        [list 0 res XT3R sw2 G2O]]
+        [list 0 res XRZ G GZ]]
     place_channel c7
     set top $::ycur
 
+    # straps for every net on more than one channel, AVDD and GZ first, so
+    # that both lie under XCZ
+    set nets {AVDD GZ}
+    set seen {}
+    foreach name [lsort -dictionary [array names ::chan]] {
+        foreach net $::chan($name) {
+            if {[lsearch -exact $seen $net] >= 0 && [lsearch -exact $nets $net] < 0} { lappend nets $net }
+            lappend seen $net
+        }
+    }
+
     # capacitors: a column right of the straps, XCZ above the rows
-    set nets {AVSS AVDD OUT X GN GP FN FP G VB1 VB2 iosn NB1 NB2 G1F G2F G2O GZ sw2_n}
     set xs [expr {$::xright + 1.0}]
     set xcap [expr {$xs + 1.4 * [llength $nets] + 3.0}]
     set y 0.0
-    foreach {dev topnet botnet} {XCDN GN X  XCDP X GP  XT1C G1F AVSS  XT2C G2F AVSS  XT3C G2O AVSS} {
+    foreach {dev topnet botnet} {XCDN GN X  XCDP X GP  XT1C G1F AVSS  XT2C G2F AVSS  XCFN FN OUT  XCFP FP OUT} {
         lassign [mim $xcap $y $dev] x1 y1 x2 y2
         cap_wire $botnet $xcap [expr {$y1 + 3.0}] bottom
         cap_wire $topnet $xcap [expr {$y1 + 6.0}] top
@@ -834,7 +879,7 @@ proc olibuf_outstage {} {
     via3 $x [expr {$ycz - 2.0}]
     rect metal4 [expr {$x - 0.5}] [expr {$ycz - 2.5}] [expr {$x + 0.5}] [expr {$ycz + 1.0}]
     finish_caps
-    end_cell olibuf_outstage {AVDD AVSS OUT GN GP X sw1 sw1_n sw2 sw2_n iosp iosn ena ena_n G}
+    end_cell olibuf_outstage {AVDD AVSS OUT GN GP X sw1 sw2 iosp iosn ena ena_n G}
 }
 
 # ---------------------------------------------------------------------------

@@ -204,6 +204,91 @@ def test_offset_fails_on_a_short_run(tmp_path):
         measure.bench_offset(str(tmp_path))
 
 
+def track_run(vdd=1.8, spikes=(), stop=None):
+    """IN as the track bench drives it, OUT 0.5 mV above, plus spikes.
+
+    Each spike is (time, error in V) and lasts 20 ns.
+    """
+    levels, ramps = measure.track_windows(vdd)
+    end = ramps[-1][1] + 1e-6 if stop is None else stop
+    t = np.arange(0, end, 5e-9)
+    steps = round((vdd - 0.6) / measure.TRACK_STEP)
+    stair = (vdd - 0.6) / steps
+    k = np.floor(t / measure.TRACK_DWELL)
+    vin = 0.3 + stair * np.where(k <= steps, k, np.maximum(2 * steps - k, 0))
+    low, high, rate = measure.TRACK_RAMP
+    (up0, up1), (down0, down1) = ramps
+    after = t >= (2 * steps + 1) * measure.TRACK_DWELL
+    vin = np.where(after, low, vin)
+    vin = np.where((t >= up0) & (t < up1), low + rate * (t - up0), vin)
+    vin = np.where((t >= up1) & (t < down0), high, vin)
+    vin = np.where((t >= down0) & (t < down1), high - rate * (t - down0), vin)
+    out = vin + 0.5e-3
+    for at, error in spikes:
+        out = np.where((t >= at) & (t < at + 20e-9), vin + error, out)
+    return {"time": t, "v(in)": vin, "v(out)": out, "v(avdd)": np.full_like(t, vdd)}
+
+
+@pytest.mark.parametrize("worst_up", [True, False])
+def test_track_takes_the_worst_level_and_skips_the_settling(tmp_path, capsys, worst_up):
+    levels, ramps = measure.track_windows(1.8)
+    up, down = levels[10][0], levels[50][0]
+    spikes = [(up + 0.1e-6, 0.005 if worst_up else 0.003),
+              (down + 0.2e-6, -0.003 if worst_up else -0.005),
+              # inside the first 0.4 us of a level, which is not read
+              (levels[20][0] - 0.2e-6, 0.020)]
+    write_table(tmp_path / "track.dat", track_run(spikes=spikes))
+    measure.bench_track(str(tmp_path))
+    text = capsys.readouterr().out
+    assert ("stair_up_mv = 5\n" in text) == worst_up
+    assert ("stair_down_mv = 5\n" in text) != worst_up
+    assert "ramp_up_mv = 0.5\n" in text
+    assert "track_error_mv = 5\n" in text
+
+
+def test_track_reads_a_ramp_spike(tmp_path, capsys):
+    levels, ramps = measure.track_windows(1.62)
+    spikes = [(ramps[1][0] + 3e-6, -0.007)]
+    write_table(tmp_path / "track.dat", track_run(vdd=1.62, spikes=spikes))
+    measure.bench_track(str(tmp_path))
+    text = capsys.readouterr().out
+    assert "ramp_down_mv = 7\n" in text
+    assert "track_error_mv = 7\n" in text
+
+
+def test_track_windows_follow_avdd():
+    low, high = measure.track_windows(1.62), measure.track_windows(1.98)
+    # 26 steps of 39.2 mV at 1.62 V, 35 steps of 39.4 mV at 1.98 V
+    assert len(low[0]) == 53 and len(high[0]) == 71
+    assert low[0][26][2] == pytest.approx(1.32)
+    assert high[0][35][2] == pytest.approx(1.68)
+    assert low[1][0][1] - low[1][0][0] == pytest.approx(14e-6)
+
+
+def test_track_fails_on_a_short_run(tmp_path):
+    levels, ramps = measure.track_windows(1.8)
+    write_table(tmp_path / "track.dat", track_run(stop=ramps[1][0]))
+    with pytest.raises(MeasureError):
+        measure.bench_track(str(tmp_path))
+
+
+def test_track_fails_when_in_is_off_its_levels(tmp_path):
+    run = track_run(vdd=1.8)
+    # the staircase of 1.8 V read as if AVDD were 1.62 V
+    run["v(avdd)"] = np.full_like(run["time"], 1.62)
+    write_table(tmp_path / "track.dat", run)
+    with pytest.raises(MeasureError):
+        measure.bench_track(str(tmp_path))
+
+
+def test_track_fails_without_avdd(tmp_path):
+    run = track_run()
+    del run["v(avdd)"]
+    write_table(tmp_path / "track.dat", run)
+    with pytest.raises(MeasureError):
+        measure.bench_track(str(tmp_path))
+
+
 def test_function_tracking_error_and_late_ready(tmp_path, capsys):
     t = np.linspace(0, 9e-6, 9001)
     vin = np.full_like(t, 0.9)

@@ -21,8 +21,8 @@ gain divides the follower's output impedance, and no class-AB bias is needed.
 A two-stage Miller OTA with complementary input pairs (the NMOS pair
 nfet_01v8_lvt) closes the global loop from IN to OUT. Two level detectors
 compare IN with replicas of the followers' reach and, through SW1 and SW2,
-turn off the follower that would clip, so that OUT follows IN over the whole
-input range.
+turn off the follower that would clip by opening its drain from its fold,
+so that OUT follows IN over the whole input range.
 
 The block diagram shows the signal path from IN to OUT.
 
@@ -142,13 +142,30 @@ by ``scripts/datasheet.py`` from the spec/values.csv of a sign-off run.
 
 The crossed corners were run in the same CI run
 (``signoff run signoff/olibuf_crossed.toml``, extracted drawn blocks, other
-blocks schematic). The worst track error was 1.84 mV (ff_hot_low) against
-8 mV, and the least hand-off margin 9.1 mV (ss_cold_fast_passives).
+blocks schematic). The worst track error was 1.71 mV (ff_hot_low) against
+8 mV, and the least hand-off margin 9.5 mV (ss_cold_fast_passives).
+
+The project's own configuration (``signoff run signoff/olibuf_own.toml``)
+holds a track row that the function bench cannot see: IN moves in 40 mV
+levels of 1.1 us over the whole range and back and on 50 mV/us ramps across
+the hand-off, and the figure is the largest magnitude of OUT-IN after the
+first 0.4 us of each level and over each ramp. It runs at the five corners
+of section 3 and at the four crossed corners. The table gives its figures in
+the same CI run (extracted drawn blocks, other blocks schematic).
+
+===============================  ==================================  =====  =============  ======================  ======
+Parameter                        Conditions                          Limit  Typical (tt)   Worst (corner, load)    Status
+===============================  ==================================  =====  =============  ======================  ======
+Track error across the hand-off  0, 1 and 2 mA, 50 pF, nine corners  8 mV   5.5 to 6.7 mV  8.87 mV (ff_hot, 0 mA)  missed
+===============================  ==================================  =====  =============  ======================  ======
+
+It is missed at ff_hot at 0 mA and at 1 mA (8.31 mV) and met at the other
+25 points, with 3.2 mV to 7.4 mV at the crossed corners (section 9.3).
 
 The drawn configuration (``signoff run signoff/olibuf_drawn.toml``) holds
 one row on each drawn block alone. In the same CI run its figures equal
 those of the whole buffer above, and its rows stay open until the OTA,
-bias, level buffers and precharge are drawn (section 9.3).
+bias, level buffers and precharge are drawn (section 9.4).
 
 5 Typical curves
 ================
@@ -189,15 +206,15 @@ after PD falls, 1.79 us to 1.83 us at 24 MHz. The break of one cycle keeps
 the OTA's inverting input from being connected to X and to OUT at once, and
 it is taken out of CLOSE_CYCLES.
 
-In the wake-up testbench at tt (``make datasheet`` at commit 0c36eee,
+In the wake-up testbench at tt (``make datasheet`` at commit 43d1c5c,
 extracted drawn blocks, other blocks schematic) PRE rose 0.952 us and fell
-1.494 us after PD fell, OUT stood 26.5 mV below IN at the end of PRE, and
+1.494 us after PD fell, OUT stood 26.3 mV below IN at the end of PRE, and
 OUT settled within 2 mV of its final value 1.57 us after PD fell
 (figure 5.4). The replica error is larger than the 8 mV that the
 architecture aims at (the design notes, section 2.7), but the loop removes
-it during CLOSE with 0.02 mV of overshoot. Note that OUT does not rise
-monotonically during PRE. In the same run it reached 1.03 V 0.16 us after
-PRE rose, fell back to 0.91 V, and passed 1.17 V 0.32 us after PRE rose.
+it during CLOSE with 0.02 mV of overshoot. During PRE OUT rose without
+falling back by more than 6.3 mV, and passed 1.17 V 0.29 us after PRE
+rose.
 
 6.2 Power-down
 --------------
@@ -205,10 +222,11 @@ PRE rose, fell back to 0.91 V, and passed 1.17 V 0.32 us after PRE rose.
 A rising edge of PD clears every sequencer output at once, without the
 clock. With every enable low, each mirror branch is cut and each bias line
 clamped, G is held at AVDD so that MPCS is off, GN and GP are tied to OUT,
-and OUT floats. The 10 uA of IBIAS is steered to AVSS from the bias source's
-own supply, so it does not appear in the AVDD current. The power-down current
-was 0.0031 uA at ff_hot (1.98 V, 85 C) against 1 uA in the CI run of
-section 4 (extracted drawn blocks, other blocks schematic).
+SW1 and SW2 are held on, and OUT floats. The 10 uA of IBIAS is steered to
+AVSS from the bias source's own supply, so it does not appear in the AVDD
+current. The power-down current was 0.13 uA at ff_hot (1.98 V, 85 C)
+against 1 uA in the CI run of section 4 (extracted drawn blocks, other
+blocks schematic).
 
 6.3 Sequencer verification
 --------------------------
@@ -247,14 +265,15 @@ of section 4 (``signoff run signoff/olibuf_drawn.toml``).
 ================  ============  ==========================================
 Block             Area          Contents
 ================  ============  ==========================================
-olibuf_outstage   43,395 um2    MND, MPD, MNSF, MPSF, MN1, MP1, folds, G
-                                network, SW1, SW2, OUT sink
+olibuf_outstage   53,174 um2    MND, MPD, MNSF, MPSF, MN1, MP1, folds, G
+                                network, SW1, SW2 and their drivers, OUT
+                                sink
 olibuf_pass       694 um2       MPCS
 olibuf_r2rdet     90,402 um2    both detectors, replicas and interlock
 ================  ============  ==========================================
 
 The follower pairs MNSF and MND, and MPSF and MPD, are drawn common-centroid.
-The pictures below are made by ``make layout-png`` at commit c1a81e7, and the
+The pictures below are made by ``make layout-png`` at commit 43d1c5c, and the
 layout script has not changed since.
 
 .. figure:: layout_olibuf_outstage.png
@@ -293,14 +312,14 @@ the peak deviations of the CI run of section 4 at tt.
 ==========  ===========  =================  =======
 OUT         Model        Transistors        Error
 ==========  ===========  =================  =======
-0.5 V       16.59 mV     14.84 mV           11.8 %
-0.9 V       17.24 mV     18.24 mV           5.5 %
-1.2 V       18.24 mV     19.73 mV           7.5 %
+0.5 V       17.86 mV     16.11 mV           10.9 %
+0.9 V       18.98 mV     19.74 mV           3.8 %
+1.2 V       20.11 mV     21.40 mV           6.1 %
 ==========  ===========  =================  =======
 
-The agreement row holds at tt, where the worst error is 11.8% against 15%.
-At the other corners of the same run the worst error was 15.9% at ss_cold,
-11.6% at ss_hot, 22.3% at ff_cold and 8.6% at ff_hot, each at 0.5 V but
+The agreement row holds at tt, where the worst error is 10.9% against 15%.
+At the other corners of the same run the worst error was 20.8% at ss_cold,
+9.8% at ss_hot, 24.2% at ff_cold and 8.2% at ff_hot, each at 0.5 V but
 at ss_hot (1.2 V). The design notes (section 8.6) give the cause of the
 largest error at tt.
 
@@ -326,18 +345,18 @@ aggressor terms are the peaks of each term alone.
 Corner     Kick term   AVDD term     Offset mean,    Noise      Peak error
                                      sigma
 =========  ==========  ============  ==============  =========  ===========
-tt         17.1 mV     17.1 mV       0.43, 0.99 mV   35 uVrms   32.1 mV
-ss_cold    16.9 mV     9.5 mV        0.45, 1.04 mV   32 uVrms   27.2 mV
-ss_hot     17.4 mV     18.2 mV       0.32, 1.03 mV   42 uVrms   33.2 mV
-ff_cold    16.5 mV     12.9 mV       0.44, 0.97 mV   28 uVrms   29.1 mV
-ff_hot     17.4 mV     19.1 mV       0.37, 1.00 mV   40 uVrms   33.2 mV
+tt         17.0 mV     16.5 mV       0.43, 0.99 mV   35 uVrms   32.1 mV
+ss_cold    16.8 mV     12.9 mV       0.45, 1.04 mV   32 uVrms   28.5 mV
+ss_hot     17.0 mV     19.1 mV       0.32, 1.03 mV   42 uVrms   34.3 mV
+ff_cold    16.9 mV     15.1 mV       0.44, 0.97 mV   28 uVrms   31.5 mV
+ff_hot     17.2 mV     18.3 mV       0.37, 1.00 mV   40 uVrms   32.8 mV
 =========  ==========  ============  ==============  =========  ===========
 
 The kick train and the aggressor were also run for 10 us on the transistors
-at tt (``make kick-train`` at commit 0c36eee, extracted drawn blocks, other
+at tt (``make kick-train`` at commit 43d1c5c, extracted drawn blocks, other
 blocks schematic), beside the model's prediction of the same span without
-offset and noise. The peak error was 28.6 mV from the model and 28.2 mV from
-the transistors, and the two waveforms differed by 2.4 mV at most
+offset and noise. The peak error was 28.5 mV from the model and 28.1 mV from
+the transistors, and the two waveforms differed by 2.2 mV at most
 (figure 5.7). The offset in the model leaves out process variation and the
 hand-off transients that set the offset row (section 9.1).
 
@@ -349,41 +368,59 @@ hand-off transients that set the offset row (section 9.1).
 
 The offset row is not met. Its figure is the largest magnitude of OUT-IN over a
 staircase of 33 levels from 0.3 V to AVDD-0.3 V at 2 mA, 3 sigma of 30
-mismatch samples. In the CI run of section 4 it was
-131.7 mV at tt, 36.4 mV at ss_cold and 116.3 mV at ss_hot against 8 mV
-(extracted drawn blocks, other blocks schematic). When SW1 or SW2 switches a
-follower off at 2 mA, OUT moves by up to 200 mV for about 150 ns, and the
-detectors, which switch 0.1 us to 1.5 us after a small overdrive, can place
-that transient in the read window of a level. On the levels where no
-hand-off happens the error was 8.0 mV or less at every corner. The design
-notes (sections 2.18 and 6.1) give the cause and the three attempts.
+mismatch samples. In the CI run of section 4 it was 6.2 mV at tt, 6.7 mV at
+ss_hot, 9.9 mV at ff_hot, 145.8 mV at ff_cold and 171.0 mV at ss_cold
+against 8 mV (extracted drawn blocks, other blocks schematic). The cold
+figures come from one sample each (289 mV at ss_cold, 243 mV at ff_cold), in
+which a level of the staircase takes IN past the reach of the follower in
+use before the hand-off has ended, so that OUT clips until the other
+follower takes over. The design notes (sections 2.22 and 6.1) give the cause
+and the attempts.
 
 9.2 Stability
 -------------
 
 The stability row is not met. The least phase margin in the same CI run was
-43.5 deg at ss_cold and OUT 0.3 V, in the local loop at 1 mA, against
-45 deg, with 44.6 deg at ff_cold and 0.3 V and 45.9 deg or more at every
-other point. A smaller G resistor lifts the cold local margin but takes the
-fast-corner global margin at no load below 45 deg. At 0 mA, where MNSF works
-alone, the damping read from a small kick is 0.13 to 0.19. The design notes
-(section 6.2) give the four attempts.
+38.6 deg at ff_cold and OUT 0.9 V, in the global loop at 0 mA with MNSF
+alone inside the detectors' hysteresis band, against 45 deg, with 43.2 deg
+at ss_cold and 0.3 V and 44.5 deg at ss_cold and 0.7 V in the local loop at
+1 mA, and 45.4 deg or more at every other point. At 0 mA the damping read
+from a small kick is 0.12 to 0.29. The design notes (section 6.2) give the
+attempts.
 
-Above the global crossover the magnitude of Zout rises to a peak of 42 ohm
-to 89 ohm between 25 MHz and 100 MHz, where the stage resonates with the
-load, and the supply rejection falls to 5.6 dB to 11.3 dB between 30 MHz and
-50 MHz, in the fifteen ac runs of ``make datasheet`` at commit 0c36eee
-(extracted drawn blocks, other blocks schematic). Above the peak Zout falls
-to the 3.1 ohm of the load capacitance at 1 GHz.
+Above the global crossover the magnitude of Zout rises to a peak of 48 ohm
+to 114 ohm between 25 MHz and 71 MHz, where the stage resonates with the
+load, and the supply rejection falls to 1.8 dB to 9.8 dB between 28 MHz and
+71 MHz, in the fifteen ac runs of ``make datasheet`` at commit 43d1c5c
+(extracted drawn blocks, other blocks schematic). The highest peak and the
+lowest rejection are at ss_cold and OUT 0.5 V, where MNSF works alone.
+Before the switches were moved to the follower drains the same runs read
+42 ohm to 89 ohm and 5.6 dB to 11.3 dB. Above the peak Zout falls to the
+3.0 ohm of the load capacitance at 1 GHz.
 
-9.3 Drawn configuration
+9.3 Track error across the hand-off
+-----------------------------------
+
+The track error fails at ff_hot at 0 and 1 mA when IN crosses the hand-off
+in small steps or on a slow ramp. The project's track bench moves IN in
+40 mV levels of 1.1 us over the whole range and back, and on 50 mV/us ramps
+across the hand-off, and reads the largest magnitude of OUT-IN after the
+first 0.4 us of each level and over each ramp. In the CI run of section 4 it
+read 8.87 mV at ff_hot and 0 mA and 8.31 mV at ff_hot and 1 mA, on the way
+down through 0.615 V where MNSF takes over from MPSF, against 8 mV, and
+7.8 mV or less at every other corner and load (``signoff run
+signoff/olibuf_own.toml``, extracted drawn blocks, other blocks schematic).
+The design notes (sections 2.20 and 6.3) give the cause and the three
+attempts.
+
+9.4 Drawn configuration
 -----------------------
 
 The three rows of the drawn configuration are met with the drawn blocks
 extracted, but stay open because the OTA, bias, level buffers and precharge
 switches have no layout yet.
 
-9.4 Behaviour outside the specified rows
+9.5 Behaviour outside the specified rows
 ----------------------------------------
 
 The cases below lie outside the rows of section 4 and are open. Each is
@@ -393,7 +430,11 @@ described in the design notes with the run that showed it.
   releases G, rises to about 1.7 V before the standing sink brings it to IN
   about 0.3 us later (section 2.19). The wake-up row, at 1 mA, does not see
   it.
-- A 10 pC kick at IN 0.3 V and no load starts a limit cycle of about 0.6 V
-  at 5 MHz to 8 MHz. Kicks of 2 pC and 5 pC die out (section 2.16).
+- A 10 pC kick at IN 0.3 V and no load started a limit cycle of about
+  0.6 V at 5 MHz to 8 MHz on the stage before its switches were moved to the
+  follower drains. On the present stage such kicks died out at tt, ss_cold,
+  ff_cold and ff_hot on the schematics, and the case was not run at ss_hot
+  or with the drawn blocks extracted (section 2.16).
 - The detectors take 0.5 us to 1.5 us from a small overdrive to the switch
-  edge (section 4.11), which sets the offset row of section 9.1.
+  edge (section 4.11), and the hand-off adds the ramps of the switch gates,
+  which sets the cold figures of the offset row of section 9.1.

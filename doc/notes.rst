@@ -300,6 +300,16 @@ attempts. The hand-off bench's OUT error at 0 mA fell from 31 mV to 63 mV to
 from 43,395 um2 to 53,174 um2, with two rows of switch logic and clamps
 added across its width.
 
+Rows that held before still hold, but some moved (CI run of commit 98e20d9
+against the one of commit b1ae121, extracted). Zout at 2 MHz at ss_hot,
+1.2 V rose from 4.50 Ohm to 4.92 Ohm, the load step there from 29.4 mV to
+31.3 mV, and the supply rejection at 1 MHz fell from 43.1 dB (ss_cold,
+1.2 V) to 36.6 dB (ss_hot, 1.2 V). At 1.2 V MPSF works alone, and MNSF,
+whose drain is cut, keeps its gate on X through CDN, so its channel couples
+X to OUT; that this path sets the change is read from the circuit and was
+not confirmed by a run. The power-down current at ff_hot rose from
+0.0031 uA to 0.13 uA against the 1 uA limit, and its path was not traced.
+
 2.21 Fold lead lost with the follower drains
 --------------------------------------------
 
@@ -600,10 +610,10 @@ see a hand-off that lands after IN has settled. The track bench
 (benches/track.sp) holds the core in its READY state, feeds IN through
 1 kOhm and moves it in 40 mV levels of 1.1 us from 0.3 V to AVDD-0.3 V and
 back, then on ramps of 50 mV/us between 0.45 V and 1.15 V, with 0, 1 or 2 mA
-and 50 pF on OUT. It prints the largest |OUT-IN| after the first 0.4 us of
-each level and over each ramp. Its row, with the 8 mV of the specification,
-is held by the project's own configuration (signoff/olibuf_own.toml) at the
-five locked and the four crossed corners.
+and 50 pF on OUT. It prints the largest magnitude of OUT-IN after the first
+0.4 us of each level and over each ramp. Its row, with the 8 mV of the
+specification, is held by the project's own configuration
+(signoff/olibuf_own.toml) at the five locked and the four crossed corners.
 
 5.13 Stuck operating point in the global loop deck
 --------------------------------------------------
@@ -650,9 +660,9 @@ staircase_errors). The row is set by the hand-off transient of section 2.18,
 not by the input pair.
 
 5. Hand-off stage of section 2.20: 6.2 mV at tt, 6.7 mV at ss_hot, 9.9 mV
-   at ff_hot, 145.8 mV at ff_cold and 171.0 mV at ss_cold (``signoff sim
-   signoff/olibuf.toml offset`` at the five corners before the closing
-   commit). The cold figures come from one sample each (section 2.22).
+   at ff_hot, 145.8 mV at ff_cold and 171.0 mV at ss_cold (CI run of
+   commit 98e20d9). The cold figures come from one sample each (section
+   2.22).
 
 6.2 Stability
 -------------
@@ -687,21 +697,20 @@ the four. The kick damping printed beside each margin was 0.13 to 0.19 at
 With the stage of section 2.20 and the same XRZ and hold, the least margins
 are 38.6 deg at ff_cold 0.9 V in the global loop at 0 mA, 43.2 deg at
 ss_cold 0.3 V and 44.5 deg at ss_cold 0.7 V in the local loop at 1 mA, and
-45.4 deg or more at every other point, with kick dampings of 0.12 to 0.29
-at 0 mA (``signoff sim signoff/olibuf.toml stability`` at the five corners
-before the closing commit). At ff_cold 0.9 V lies inside the detectors'
-hysteresis band and the operating point has MNSF alone. MPSF then sits with
-its drain on OUT through XSW2O and no current, and its channel, from GP to
-OUT, with the 5 pF from X to GP, couples X to OUT around MNSF. tt, ss_hot
-and ff_hot stay at 46.0 deg or more.
+45.4 deg or more at every other point, with kick dampings of 0.12 to 0.29 at
+0 mA (CI run of commit 98e20d9). At ff_cold, 0.9 V lies inside the
+detectors' hysteresis band and the operating point has MNSF alone. MPSF then
+sits with its drain on OUT through XSW2O and no current, and its channel,
+from GP to OUT, with the 5 pF from X to GP, couples X to OUT around MNSF.
+tt, ss_hot and ff_hot stay at 46.0 deg or more.
 
 6.3 Track error
 ---------------
 
-The row of the project's own configuration takes the largest |OUT-IN| of
-the track bench (section 5.12) at 0, 1 and 2 mA at the five locked and four
-crossed corners (limit 8 mV, 27 points). Before the attempts it read 26.7 mV
-to 322 mV (extracted) and 22.8 mV to 61.6 mV (schematic).
+The row of the project's own configuration takes the largest magnitude of
+OUT-IN of the track bench (section 5.12) at 0, 1 and 2 mA at the five locked
+and four crossed corners (limit 8 mV, 27 points). Before the attempts it
+read 26.7 mV to 322 mV (extracted) and 22.8 mV to 61.6 mV (schematic).
 
 1. Drains switched as in section 2.20, with the switch gates driven through
    RC links and no make-before-break inside the stage: 6.8 mV or less on the
@@ -717,15 +726,15 @@ to 322 mV (extracted) and 22.8 mV to 61.6 mV (schematic).
 3. The RC links replaced by current-starved gate drivers of 2.5 uA into
    1 pF, with make-before-break from the sensing copies XK1 and XK2: 3.2 mV
    to 7.8 mV at 25 points, and 8.87 mV at ff_hot, 0 mA and 8.31 mV at
-   ff_hot, 1 mA, both on the staircase down through 0.615 V (``signoff sim
-   signoff/olibuf_own.toml track`` at every corner and load, extracted, run
-   before the closing commit). The offset row at ss_cold on the schematics
-   fell to 13.4 mV against 110.5 mV with the RC links.
+   ff_hot, 1 mA, both on the staircase down through 0.615 V (``signoff run
+   signoff/olibuf_own.toml`` in the CI run of commit 98e20d9). The offset
+   row at ss_cold on the schematics fell to 13.4 mV against 110.5 mV with
+   the RC links.
 
 The third attempt is the circuit kept, the best least figure of the three
 that also keeps the other rows. The error left at ff_hot comes on the way
-down through 0.615 V, where SW2 hands MNSF over to MPSF; its cause was not
-taken further. A slower ramp (2 uA) cost the offset row at ss_cold
+down through 0.615 V, where SW2 cuts MPSF and MNSF takes over; its cause
+was not taken further. A slower ramp (2 uA) cost the offset row at ss_cold
 (section 2.22).
 
 

@@ -34,8 +34,8 @@ The signal runs from IN through the OTA and the output stage to OUT.
 ## 2 Results
 
 The figures below come from the sign-off runs of `make test` (`signoff run`
-on signoff/olibuf.toml, signoff/olibuf_crossed.toml and
-signoff/olibuf_drawn.toml) in the CI run of 2026-12-21 at commit b1ae121,
+on signoff/olibuf.toml, signoff/olibuf_crossed.toml, signoff/olibuf_drawn.toml
+and signoff/olibuf_own.toml) in the CI run of 2026-12-22 at commit 98e20d9,
 at every corner of the locked limits, with 30 mismatch samples for offset.
 In every run the output stage, the pass device and the detectors are
 simulated from the extraction of their layout ("extracted" below), and the
@@ -43,49 +43,54 @@ OTA, bias, level control and precharge from their schematics. Model figures
 come from the error-and-noise model, fed by simulations of the extracted
 buffer at the same corner in the same run. The sequencer's figures come from
 its RTL in Icarus and from its gate netlist after the OpenROAD flow. The
-verdicts were SIGNOFF OPEN for olibuf and olibuf_drawn and SIGNOFF PASS for
-olibuf_crossed, with every failed item on signoff/pending, which gives the
-reason for each. The four planted faults (two in circuits, one in the
-layout, one in the sequencer) were each caught. The whole of .ci/run, in a
-fresh clone with an empty HOME, took 14.6 minutes on 8 cores and 84
-CPU-minutes.
+verdicts were SIGNOFF OPEN for olibuf, olibuf_drawn and olibuf_own and
+SIGNOFF PASS for olibuf_crossed, with every failed item on signoff/pending,
+which gives the reason for each. The four planted faults (two in circuits,
+one in the layout, one in the sequencer) were each caught. The whole of
+.ci/run, in a fresh clone with an empty HOME, took 25.5 minutes on 8 cores
+and 164 CPU-minutes.
 
 | Row | Limit | Typical (tt) | Worst (corner) | Netlist | Status |
 |---|---|---|---|---|---|
-| function_tt, track error | 8 mV | 0.57 mV | | extracted | met |
-| function, track error | 8 mV | 0.57 mV | 1.85 mV (ff_hot) | extracted | met |
-| function_crossed | 8 mV | | 1.84 mV (ff_hot_low) | extracted | met |
-| zout_2mhz at 1 mA | 5 ohm | 1.71 to 2.58 ohm | 4.50 ohm (ss_hot, 1.2 V) | extracted | met |
-| load_step | 60 mV | 14.8 to 19.7 mV | 29.4 mV (ss_hot, 1.2 V) | extracted | met |
-| psrr_1mhz | 26 dB | 45.4 to 49.8 dB | 43.1 dB (ss_cold, 1.2 V) | extracted | met |
-| offset, 3 sigma of 30 | 8 mV | 131.7 mV | 131.7 mV (tt) | extracted | pending |
+| function_tt, track error | 8 mV | 0.54 mV | | extracted | met |
+| function, track error | 8 mV | 0.54 mV | 1.72 mV (ff_hot) | extracted | met |
+| function_crossed | 8 mV | | 1.71 mV (ff_hot_low) | extracted | met |
+| track across the hand-off (own configuration) | 8 mV | 5.5 to 6.7 mV | 8.87 mV (ff_hot, 0 mA) | extracted | pending |
+| zout_2mhz at 1 mA | 5 ohm | 1.80 to 2.65 ohm | 4.92 ohm (ss_hot, 1.2 V) | extracted | met |
+| load_step | 60 mV | 16.1 to 21.4 mV | 31.3 mV (ss_hot, 1.2 V) | extracted | met |
+| psrr_1mhz | 26 dB | 43.5 to 49.9 dB | 36.6 dB (ss_hot, 1.2 V) | extracted | met |
+| offset, 3 sigma of 30 | 8 mV | 6.2 mV | 171.0 mV (ss_cold) | extracted | pending |
 | wakeup_settle | 2 us | 1.57 us | 1.59 us (ss_hot) | extracted | met |
-| wakeup_overshoot | 20 mV | 0.02 mV | 0.36 mV (ff_hot) | extracted | met |
-| iq | 700 uA | 654 to 667 uA | | extracted | met |
-| ipd | 1 uA | | 0.0031 uA (ff_hot) | extracted | met |
-| handoff margin | 0 mV | 63.9 mV | 6.2 mV (ss_cold) | extracted | met |
-| handoff_crossed margin | 0 mV | | 9.1 mV (ss_cold_fast_passives) | extracted | met |
-| stability | 45 deg | 46.0 to 60.3 deg | 43.5 deg (ss_cold, 0.3 V) | extracted | pending |
-| psrr_10khz (stretch) | 50 dB | 84.0 to 89.4 dB | 73.5 dB (ss_hot, 0.5 V) | extracted | met |
-| noise (stretch) | 60 uVrms | 33.7 to 46.4 uVrms | 50.6 uVrms (ff_hot, 0.5 V) | extracted | met |
-| model_agreement, load-step peak | 15 % | 11.8 % | | model against extracted | met |
-| model_kick_error (stretch) | none | 32.1 mV | 33.2 mV (ff_hot) | model | printed |
+| wakeup_overshoot | 20 mV | 0.02 mV | 1.31 mV (ss_cold) | extracted | met |
+| iq | 700 uA | 647 to 668 uA | | extracted | met |
+| ipd | 1 uA | | 0.13 uA (ff_hot) | extracted | met |
+| handoff margin | 0 mV | 63.7 mV | 6.7 mV (ss_cold) | extracted | met |
+| handoff_crossed margin | 0 mV | | 9.5 mV (ss_cold_fast_passives) | extracted | met |
+| stability | 45 deg | 46.0 to 56.6 deg | 38.6 deg (ff_cold, 0.9 V) | extracted | pending |
+| psrr_10khz (stretch) | 50 dB | 82.2 to 89.9 dB | 73.5 dB (ss_hot, 1.2 V) | extracted | met |
+| noise (stretch) | 60 uVrms | 33.7 to 46.4 uVrms | 50.5 uVrms (ff_hot, 0.5 V) | extracted | met |
+| model_agreement, load-step peak | 15 % | 10.9 % | | model against extracted | met |
+| model_kick_error (stretch) | none | 32.1 mV | 34.3 mV (ss_hot) | model | printed |
 | logic_bench, failures | 0 | 0 | | RTL | met |
 | logic_reset, unknown outputs | 0 | 0 | | RTL | met |
 | logic_route, violations | 0 | 0 | | gate netlist | met |
 | logic_setup, slack | 0 ns | | 10.1 ns (slow) | gate netlist | met |
 | logic_hold, slack | 0 ns | | 0.155 ns (fast) | gate netlist | met |
-| outstage_zout_2mhz (drawn) | 5 ohm | 1.71 to 2.58 ohm | 4.50 ohm (ss_hot, 1.2 V) | extracted | pending |
-| pass_load_step (drawn) | 60 mV | 14.8 to 19.7 mV | 29.4 mV (ss_hot, 1.2 V) | extracted | pending |
-| r2rdet_handoff (drawn) | 0 mV | 63.9 mV | 6.2 mV (ss_cold) | extracted | pending |
+| outstage_zout_2mhz (drawn) | 5 ohm | 1.80 to 2.65 ohm | 4.92 ohm (ss_hot, 1.2 V) | extracted | pending |
+| pass_load_step (drawn) | 60 mV | 16.1 to 21.4 mV | 31.3 mV (ss_hot, 1.2 V) | extracted | pending |
+| r2rdet_handoff (drawn) | 0 mV | 63.7 mV | 6.7 mV (ss_cold) | extracted | pending |
 
-The offset row is set by the transient of a hand-off at 2 mA, which the
-detectors let fall anywhere in a level of the staircase; on the other levels
-the error is 8 mV or less at every corner. The three rows of the drawn
-configuration are met, but stay open until the undrawn blocks have a layout.
-The design notes give the attempts at each unmet row. The datasheet
-(doc/datasheet.rst) gives every figure with its conditions, the curves and
-the model's predictions.
+The track row of the project's own configuration moves IN in 40 mV levels
+and on 50 mV/us ramps across the hand-off, where the function bench steps it
+by 0.6 V or more. It fails at ff_hot at 0 mA (8.87 mV) and 1 mA (8.31 mV)
+and is met at the other 25 points. The offset row is met at tt and ss_hot
+and fails at ff_hot (9.9 mV) and at the cold corners, where one sample in
+30 takes IN past a follower's reach before the hand-off ends. The stability
+row fails at ff_cold, 0.9 V in the global loop at no load and at ss_cold in
+the local loop at 1 mA. The three rows of the drawn configuration are met,
+but stay open until the undrawn blocks have a layout. The design notes give
+the attempts at each unmet row. The datasheet (doc/datasheet.rst) gives
+every figure with its conditions, the curves and the model's predictions.
 
 The drawn blocks pass DRC and LVS. The table gives their areas.
 
@@ -138,7 +143,7 @@ On a fresh machine, from the repository root:
 | `make BLOCK CORNER=tt` | A block testbench on the schematics (loops, op, budget at VOUT=0.9 by default; bias_tb, ctl_tb, precharge_tb, seq_cosim_tb, ota_tb, r2rdet). |
 | `make layout`, `make pex`, `make layout-png` | The GDS of the drawn blocks in build/layout, their extracted netlists in build/pex, and the pictures in doc/. |
 | `make mismatch`, `make crossed-blocks` | Recorded runs outside CI: hand-off and offset at sf_cold and fs_cold and wake-up at ss_cold and tt with 10 samples each, and each block's shortest testbench at the crossed corners. Written to records/. |
-| `make kicks`, `make pd_pulse`, `make overrange`, `make vout-sweep` | Other recorded runs outside the locked rows, written to records/. |
+| `make kicks`, `make pd_pulse`, `make overrange`, `make vout-sweep` | Other recorded runs outside the locked rows, written to records/. The files now in records/ were made on the output stage before its switches moved to the follower drains (commit f7b1e2a and earlier) and have not been run again since. |
 | `make seq`, `make flow` | The sequencer's testbench and reset test in Icarus, and its OpenROAD flow with the slack at the slow and fast corners. |
 | `make model CORNER=tt`, `make kick-train` | The error-and-noise model fed by that corner's simulations, and the model's kick-train error against the transistors' over a short span. |
 | `make datasheet` | Fresh runs for the datasheet's curves, then the curves in doc/ds_*.png. `make datasheet-tables` writes the datasheet's tables from a sign-off run. |

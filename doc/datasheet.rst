@@ -410,8 +410,9 @@ read 8.87 mV at ff_hot and 0 mA and 8.31 mV at ff_hot and 1 mA, on the way
 down through 0.615 V where MNSF takes over from MPSF, against 8 mV, and
 7.8 mV or less at every other corner and load (``signoff run
 signoff/olibuf_own.toml``, extracted drawn blocks, other blocks schematic).
-The design notes (sections 2.20 and 6.3) give the cause and the three
-attempts.
+With the simulation step halved the figure at ff_hot and 0 mA read 9.27 mV
+(design notes, section 5.12). The design notes (sections 2.20 and 6.3) give
+the cause and the three attempts.
 
 9.4 Drawn configuration
 -----------------------

@@ -265,7 +265,8 @@ ramps across the hand-off. On the stage as it stood before, which switched a
 follower off by shorting its bias diode (SW1 from GN to X, SW2 from X to GP)
 and took Ib out of the fold at once, it read 22.8 mV to 61.6 mV on the
 schematics and 26.7 mV to 322 mV with the drawn blocks extracted, over five
-locked and four crossed corners at 0, 1 and 2 mA, against 8 mV. Three causes
+locked and four crossed corners at 0, 1 and 2 mA, against 8 mV (``signoff
+sim signoff/olibuf_own.toml track`` on the stage of commit f7b1e2a). Three causes
 showed in the waveforms:
 
 - Ib left the fold at the switch edge while the follower still carried only
@@ -327,18 +328,18 @@ the schematics during that work, not kept in the repository), so FN has
 2.22 Offset samples past a reach at the cold corners (open)
 -----------------------------------------------------------
 
-With the stage of section 2.20 the offset bench (30 samples, extracted)
-reads 3 sigma of 6.2 mV at tt, 6.7 mV at ss_hot and 9.9 mV at ff_hot, but
-171.0 mV at ss_cold and 145.8 mV at ff_cold, where one sample reads 289 mV
-and 243 mV. In those samples a level of the staircase takes IN past the
-reach of the follower in use before the hand-off has ended, OUT clips, the
-OTA drives X to a rail, and OUT dives when the other follower takes over.
-The same run on the schematics read 13.4 mV at ss_cold, its worst sample
+With the stage of section 2.20 the offset bench (30 samples, extracted, CI
+run of commit 98e20d9) reads 3 sigma of 6.2 mV at tt, 6.7 mV at ss_hot and
+9.9 mV at ff_hot, but 171.0 mV at ss_cold and 145.8 mV at ff_cold, where one
+sample reads 289 mV and 243 mV. In those samples a level of the staircase
+takes IN past the reach of the follower in use before the hand-off has
+ended, OUT clips, the OTA drives X to a rail, and OUT dives when the other
+follower takes over. The same bench on the schematics (``signoff sim
+--schematic`` at ss_cold during this work) read 13.4 mV, its worst sample
 18.2 mV. The cold corners have the narrowest overlap (the hand-off margin is
 6.7 mV at ss_cold), and the gate ramps add their time to the detectors'
-delay. A faster ramp (more than 2.5 uA) brings back the G step of section
-2.18; a slower one (2 uA) raised the schematic figure at ss_cold to
-221.7 mV.
+delay. A faster ramp than 2.5 uA into 1 pF was not run; a slower one
+(2 uA) raised the schematic figure at ss_cold to 221.7 mV.
 
 3 OTA and bias
 ==============
@@ -614,6 +615,14 @@ and 50 pF on OUT. It prints the largest magnitude of OUT-IN after the first
 0.4 us of each level and over each ramp. Its row, with the 8 mV of the
 specification, is held by the project's own configuration
 (signoff/olibuf_own.toml) at the five locked and the four crossed corners.
+
+The figure moves with the time step by about 0.5 mV. With the deck's
+maximum step of 10 ns halved to 5 ns, ff_hot read 9.27 mV at 0 mA and
+8.12 mV at 1 mA and tt 5.83 mV and 5.46 mV, against 8.87, 8.31, 5.56 and
+5.52 mV; at 20 ns the same points read 8.78, 8.18, 5.09 and 5.88 mV
+(extracted, ``signoff sim`` on copies of the deck with the step changed,
+not kept in the repository). No verdict changes at these points. The 5 ns
+step took about 1.8 times the CPU of the 10 ns one.
 
 5.13 Stuck operating point in the global loop deck
 --------------------------------------------------

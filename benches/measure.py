@@ -217,16 +217,45 @@ def bench_function(folder):
     emit("track_error_mv", max(errors) * 1e3)
 
 
+WAKEUP_FINAL_WINDOW = 300e-9
+
+
+def wakeup_figures(t, vin, out, pre, t_pd, t_stop):
+    """Settle time, overshoot and replica error of one wake-up.
+
+    The wake-up starts when PD falls at t_pd and is read up to t_stop, where
+    PD rises again or the run ends. Its final value is the mean of OUT over
+    the last WAKEUP_FINAL_WINDOW before t_stop.
+    """
+    t_pre_end = crossing(t, pre, 0.5 * float(np.max(pre)), -1, after=t_pd)
+    if t_pre_end >= t_stop:
+        raise MeasureError(f"PRE still high at {t_stop:g} s")
+    inside = (t >= t_pd) & (t <= t_stop)
+    final = window_mean(t, out, t_stop - WAKEUP_FINAL_WINDOW, t_stop)
+    return {
+        "pre_error_mv": (value_at(t, out, t_pre_end) - value_at(t, vin, t_pre_end)) * 1e3,
+        "final_v": final,
+        "settle_us": settle_time(t[inside], out[inside], t_pd, final, 2e-3) * 1e6,
+        "overshoot_mv": overshoot(t[inside], out[inside], t_pd, final) * 1e3,
+    }
+
+
 def bench_wakeup(folder):
+    """Two wake-ups, the second after 1 us of power-down; the rows take the worse."""
     table = read_table(os.path.join(folder, "wakeup.dat"))
     t, pd, vin, out, pre = (column(table, name) for name in ("time", "pd_in", "in", "out", "pre"))
-    t_pd = crossing(t, pd, 0.5 * float(np.max(pd)), -1)
-    t_pre_end = crossing(t, pre, 0.5 * float(np.max(pre)), -1, after=t_pd)
-    final = window_mean(t, out, t[-1] - 300e-9, t[-1])
-    emit("pre_error_mv", (value_at(t, out, t_pre_end) - value_at(t, vin, t_pre_end)) * 1e3)
-    emit("final_v", final)
-    emit("settle_us", settle_time(t, out, t_pd, final, 2e-3) * 1e6)
-    emit("overshoot_mv", overshoot(t, out, t_pd, final) * 1e3)
+    half = 0.5 * float(np.max(pd))
+    t_pd1 = crossing(t, pd, half, -1)
+    t_up = crossing(t, pd, half, +1, after=t_pd1)
+    t_pd2 = crossing(t, pd, half, -1, after=t_up)
+    first = wakeup_figures(t, vin, out, pre, t_pd1, t_up)
+    second = wakeup_figures(t, vin, out, pre, t_pd2, t[-1])
+    for number, figures in ((1, first), (2, second)):
+        for name, value in figures.items():
+            stem, unit = name.rsplit("_", 1)
+            emit(f"{stem}{number}_{unit}", value)
+    emit("settle_us", max(first["settle_us"], second["settle_us"]))
+    emit("overshoot_mv", max(first["overshoot_mv"], second["overshoot_mv"]))
 
 
 def bench_loadstep(folder):

@@ -25,7 +25,7 @@ Xpass  AVDD_pass OUT G
 +      olibuf_pass
 Xdet   AVDD_det AVSS IN sw1 sw1_n sw2 sw2_n idetp idetn enb enb_n
 +      olibuf_r2rdet
-Xpre   AVDD_pre AVSS X OUT INN pch pch_n cls cls_n
+Xpre   AVDD_pre AVSS X OUT INN pch pch_n cls cls_n ena ena_n
 +      olibuf_precharge
 
 * ---------------------------------------------------------------------------

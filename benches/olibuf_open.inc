@@ -28,7 +28,7 @@ Xpass  AVDD OUT g_pass
 +      olibuf_pass
 Xdet   AVDD AVSS IN dsw1 dsw1_n dsw2 dsw2_n idetp idetn enb enb_n
 +      olibuf_r2rdet
-Xpre   AVDD AVSS X OUT inn_pre pch pch_n cls cls_n
+Xpre   AVDD AVSS X OUT inn_pre pch pch_n cls cls_n ena ena_n
 +      olibuf_precharge
 
 * ---------------------------------------------------------------------------

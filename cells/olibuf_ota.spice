@@ -101,7 +101,11 @@ XCH    X     AVSS            sky130_fd_pr__cap_mim_m3_1  w=47  l=47             
 * ---------------------------------------------------------------------------
 * Power-down
 * ---------------------------------------------------------------------------
-* GN and GP are left open: the output stage holds them in power-down.
+* GN and GP are left open: the output stage holds them in power-down, and
+* the precharge block ties X and INN to OUT. Every other node is clamped or
+* follows a clamped one, so that PRE starts from the same state whether the
+* buffer has run or not; left floating, the pair, fold and steering nodes
+* keep what the last run left, or what the falling bias lines kick them to.
 XMSA   iotap ena   AVDD AVDD sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29  as=0.29  pd=2.58    ps=2.58         ; clamp
 XMSB   iotan ena_n AVSS AVSS sky130_fd_pr__nfet_01v8     w=1   l=0.15       ad=0.29  as=0.29  pd=2.58    ps=2.58         ; clamp
 XMSX   vbx   ena   AVDD AVDD sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29  as=0.29  pd=2.58    ps=2.58         ; clamp
@@ -110,5 +114,12 @@ XMSC   vbpc  ena   AVDD AVDD sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0
 XMSD   vbnc  ena_n AVSS AVSS sky130_fd_pr__nfet_01v8     w=1   l=0.15       ad=0.29  as=0.29  pd=2.58    ps=2.58         ; clamp
 XMSE   d1    ena_n AVSS AVSS sky130_fd_pr__nfet_01v8     w=1   l=0.15       ad=0.29  as=0.29  pd=2.58    ps=2.58         ; clamp
 XMSF   sw    ena_n AVSS AVSS sky130_fd_pr__nfet_01v8     w=1   l=0.15       ad=0.29  as=0.29  pd=2.58    ps=2.58         ; clamp
+XMSG   b1    ena_n AVSS AVSS sky130_fd_pr__nfet_01v8     w=1   l=0.15       ad=0.29  as=0.29  pd=2.58    ps=2.58         ; clamp
+XMSH   b2    ena_n AVSS AVSS sky130_fd_pr__nfet_01v8     w=1   l=0.15       ad=0.29  as=0.29  pd=2.58    ps=2.58         ; matches XMSG
+XMSI   a1    ena   AVDD AVDD sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29  as=0.29  pd=2.58    ps=2.58         ; clamp
+XMSJ   a2    ena   AVDD AVDD sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29  as=0.29  pd=2.58    ps=2.58         ; matches XMSI
+XMSK   tp    ena_n AVSS AVSS sky130_fd_pr__nfet_01v8     w=1   l=0.15       ad=0.29  as=0.29  pd=2.58    ps=2.58         ; clamp, to AVSS so that the PMOS pair stays off
+XMSL   tn    ena   AVDD AVDD sky130_fd_pr__pfet_01v8     w=1   l=0.15       ad=0.29  as=0.29  pd=2.58    ps=2.58         ; clamp, to AVDD so that the NMOS pair stays off
+XMSM   vref  ena_n AVSS AVSS sky130_fd_pr__nfet_01v8     w=1   l=0.15       ad=0.29  as=0.29  pd=2.58    ps=2.58         ; clamp, and vrl follows through XRV
 
 .ends olibuf_ota

@@ -233,6 +233,10 @@ XPDS1  G1F ena_n AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDS2  G2F ena AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
+* G2O low, so that XSW2O is open while SW2 conducts: its starved driver is
+* off and would leave it floating.
+XPDO   G2O ena_n AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDBP  iosp ena AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDBN  iosn ena_n AVSS AVSS sky130_fd_pr__nfet_01v8 W=1 L=0.5

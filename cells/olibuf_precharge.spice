@@ -1,8 +1,10 @@
 * ---------------------------------------------------------------------------
-* olibuf_precharge.spice  Inverting-input select: replica X or OUT
+* olibuf_precharge.spice  Inverting-input select, and the power-down state
 * ---------------------------------------------------------------------------
+* PRE joins INN to the replica X, CLOSE joins it to OUT, and while the
+* amplifier is disabled X and INN are tied to OUT.
 
-.subckt olibuf_precharge AVDD AVSS X OUT INN pre pre_n cls cls_n
+.subckt olibuf_precharge AVDD AVSS X OUT INN pre pre_n cls cls_n ena ena_n
 
 * ---------------------------------------------------------------------------
 * PRE: INN to X
@@ -37,5 +39,27 @@ XCND   INN cls_n INN AVSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.42
 +      ad=1.74 as=1.74 pd=12.58 ps=12.58
 XCPD   INN cls INN AVDD sky130_fd_pr__pfet_01v8 W=12 L=0.15
 +      ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* ---------------------------------------------------------------------------
+* Power-down and BIAS: X and INN to OUT
+* ---------------------------------------------------------------------------
+* With the OTA off nothing drives X (about 15 pF with the hold and diode
+* bypass capacitors) or INN (the input pair's gates), which would keep the
+* charge of the last run. Tied to OUT, where the output stage holds GN and
+* GP too, they start PRE from OUT whether the buffer has run or not, and
+* the follower diodes and wells see no bias.
+* Tied to a rail, X would forward-bias MND's source junction to its well on
+* OUT whenever OUT stays high in power-down.
+* 2 um of each type, as the GN and GP ties of the output stage: X follows
+* OUT within 0.2 us, and BIAS alone lasts 0.8 us. The lvt body on AVSS keeps
+* the devices out of the switch wells; the pfet takes the top of the range.
+XDXN   X ena_n OUT AVSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.42
++      ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDXP   X ena OUT AVDD sky130_fd_pr__pfet_01v8 W=2 L=0.25
++      ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDIN   INN ena_n OUT AVSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.42
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDIP   INN ena OUT AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.25
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends olibuf_precharge

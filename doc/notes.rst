@@ -341,6 +341,42 @@ follower takes over. The same bench on the schematics (``signoff sim
 delay. A faster ramp than 2.5 uA into 1 pF was not run; a slower one
 (2 uA) raised the schematic figure at ss_cold to 221.7 mV.
 
+2.23 Wake-up after a run
+------------------------
+
+The wakeup bench started from the operating point with PD high, a state that
+only the first power-up gives. Now it wakes the buffer up, holds PD high for
+1 us and wakes it up again, and the rows take the worse of the two. On the
+stage of section 2.20 the second wake-up at ss_cold overshot by 311.2 mV,
+against 1.31 mV for the first (wakeup bench, extracted drawn blocks, other
+blocks schematic). In power-down nothing drove X, the OTA's output between
+the follower diodes with about 15 pF on it: the run left it at 0.46 V at the
+start of PRE, against 0.16 V from the operating point, and OUT ran past IN
+during PRE. Node voltages read at the start of each PRE (a copy of the
+bench deck with every node saved) showed INN, the OTA's fold, mirror, tail
+and steering nodes (a1, b1, b2, tp, tn, vref) and the output stage's G2O
+adrift as well, b1, b2 and vref kicked to -0.36 V by the falling bias
+lines.
+
+1. X and INN tied to OUT in power-down and BIAS, in the precharge block:
+   14.3 mV at ss_cold for the second wake-up, 0.04 mV for the first. Tied to
+   a rail, X would forward-bias MND's source junction to its well on OUT
+   whenever OUT stays high in power-down.
+2. The OTA's a1, a2, tn to AVDD and b1, b2, tp, vref to AVSS as well, each
+   side chosen so that no pair conducts: 0.039 mV and 0.040 mV.
+3. G2O to AVSS in the output stage (drawn, DRC and LVS pass, area
+   unchanged), so that XSW2O is open while SW2 conducts: 0.052 mV for both
+   wake-ups at ss_cold, with settle times of 1.5545 us and 1.5546 us. The
+   same circuit with PD high for 10 us in place of 1 us (a copy of the bench
+   deck) read 0.080 mV for both.
+
+What still differs at the start of PRE are nodes that no PRE transient
+starts from: the detectors' internal nodes, which BIAS drives and which were
+still deciding at IN 1.2 V and ss_cold (sw1 and sw2 were the same), and the
+supply and stack nodes of the starved switch drivers (A1U, A2D, A2M, A3T),
+a few femtofarads against the 1 pF ramp capacitors. The power-down current
+at ff_hot is 0.128 uA, as before (ipd bench, extracted).
+
 3 OTA and bias
 ==============
 

@@ -90,6 +90,7 @@ array set size {
     XPDK2   {nfet    0.25   1     1}
     XPDS1   {nfet    0.25   1     1}
     XPDS2   {pfet    0.25   1     1}
+    XPDO    {nfet    0.25   1     1}
     XPDBP   {pfet    0.25   1     1}
     XPDBN   {nfet    0.5    1     1}
     XPDV1   {pfet    0.25   1     1}
@@ -820,9 +821,10 @@ proc olibuf_outstage {} {
     place_channel c5
     row c5 c6 n AVSS [singles \
         {XPDBN XPDV2 XPDNN XPDPN XPDK2 XPDS1 XK1L XK2 XC1N XC1M XC2N
-         XA1NA XA1NB XA1N XA1D XA2NA XA2NB XA2D XO2N XA3NA XA3NB XA3N XA3S} \
+         XA1NA XA1NB XA1N XA1D XA2NA XA2NB XA2D XO2N XA3NA XA3NB XA3N XA3S XPDO} \
         {XPDBN {iosn ena_n AVSS} XPDV2 {VB2 ena_n AVSS} XPDNN {GN ena_n OUT}
          XPDPN {GP ena_n OUT} XPDK2 {K2 ena_n AVSS} XPDS1 {G1F ena_n AVSS}
+         XPDO {G2O ena_n AVSS}
          XK1L {K1 iosn AVSS} XK2 {K2 G2F FP} XC1N {L1Cn K1 AVSS}
          XC1M {L1C L1Cn AVSS} XC2N {L2C K2 AVSS} XA1NA {T1N sw1 A1M}
          XA1NB {A1M L2C AVSS} XA1N {G1F T1N A1D} XA1D {A1D iosn AVSS}

@@ -381,32 +381,40 @@ def plot_wakeup(runs, limits, path):
     folder = runs.folder("wakeup", "tt")
     table = measure.read_table(os.path.join(folder, "wakeup.dat"))
     t, pd, vin, out, pre = (measure.column(table, name) for name in ("time", "pd_in", "in", "out", "pre"))
-    t_pd = measure.crossing(t, pd, 0.5 * float(np.max(pd)), -1)
-    final = measure.window_mean(t, out, t[-1] - 300e-9, t[-1])
-    settle = measure.settle_time(t, out, t_pd, final, 2e-3)
+    half = 0.5 * float(np.max(pd))
+    t_pd1 = measure.crossing(t, pd, half, -1)
+    t_up = measure.crossing(t, pd, half, +1, after=t_pd1)
+    t_pd2 = measure.crossing(t, pd, half, -1, after=t_up)
     limit = limit_of(limits, "wakeup_settle", "max")
-    time_us = (t - t_pd) * 1e6
+    shown = min(t_up - t_pd1, t[-1] - t_pd2)
 
     figure, (top, middle, bottom) = new_figure(3, [3, 2, 1])
-    top.plot(time_us, vin, color="0.6", linewidth=2.0, label="IN")
-    top.plot(time_us, out, color="C0", label="OUT")
+    # each wake-up against the time from its own PD fall, read as the bench reads it
+    for number, (start, stop, style) in enumerate(((t_pd1, t_up, "-"), (t_pd2, t[-1], "--")), 1):
+        figures = measure.wakeup_figures(t, vin, out, pre, start, stop)
+        inside = (t >= start - 0.1e-6) & (t <= start + shown)
+        time_us = (t[inside] - start) * 1e6
+        label = "first" if number == 1 else "second, after 1 us of power-down"
+        if number == 1:
+            top.plot(time_us, vin[inside], color="0.6", linewidth=2.0, label="IN")
+            for index, (name, trace) in enumerate((("PD", pd), ("PRE", pre))):
+                bottom.plot(time_us, index * 1.5 + trace[inside] / max(float(np.max(trace)), 1e-9),
+                            color=f"C{index + 3}")
+                bottom.text(time_us[-1], index * 1.5 + 0.2, name, fontsize=8, ha="right")
+        color = f"C{number - 1}"
+        top.plot(time_us, out[inside], color=color, linestyle=style, label=f"OUT, {label}")
+        middle.plot(time_us, (out[inside] - figures["final_v"]) * 1e3, color=color, linestyle=style)
+        middle.axvline(figures["settle_us"], color=color, linestyle=style,
+                       label=f"{label}: settled {figures['settle_us']:.2f} us")
     top.set_ylabel("V")
     top.legend(fontsize=8, loc="center right")
     top.grid(alpha=0.3)
-
-    middle.plot(time_us, (out - final) * 1e3, color="C0")
     middle.axhspan(-2, 2, color="C2", alpha=0.2, label="+/-2 mV")
-    middle.axvline(settle * 1e6, color="C2", label=f"settled {settle * 1e6:.2f} us")
     middle.axvline(limit, color="k", linestyle=":", label=f"limit {limit:g} us")
     middle.set_ylim(-10, 10)
     middle.set_ylabel("OUT - final (mV)")
     middle.legend(fontsize=8, loc="upper right")
     middle.grid(alpha=0.3)
-
-    # logic traces, stacked
-    for index, (name, trace) in enumerate((("PD", pd), ("PRE", pre))):
-        bottom.plot(time_us, index * 1.5 + trace / max(float(np.max(trace)), 1e-9), color=f"C{index + 3}")
-        bottom.text(time_us[-1], index * 1.5 + 0.2, name, fontsize=8, ha="right")
     bottom.set_yticks([])
     bottom.set_xlabel("time from PD falling (us)")
     bottom.grid(alpha=0.3)
@@ -414,7 +422,8 @@ def plot_wakeup(runs, limits, path):
 
     run = runs.label("wakeup", [folder], "tt")
     return (f"Wake-up from PD falling into 1 mA and 50 pF at IN 1.2 V, with the sequencer "
-            f"co-simulated. {run}")
+            f"co-simulated: the first from the operating point with PD high, the second "
+            f"after the buffer has run and PD has been high for 1 us. {run}")
 
 
 HANDOFF_MARKS = (("tl_r", "TL rising", "^", "C0"), ("tl_f", "TL falling", "v", "C0"),
@@ -597,8 +606,9 @@ ROW_TEXT = {
     "load_step":        ("Load-step peak deviation", "0.5 to 1.5 mA and back, 20 ns edges, 50 pF"),
     "psrr_1mhz":        ("PSRR at 1 MHz", "AVDD ripple, 1 mA"),
     "offset":           ("Offset, before trim", "IN 0.3 V to AVDD-0.3 V both ways, 2 mA"),
-    "wakeup_settle":    ("Wake-up time to within 2 mV", "PD falling, IN 1.2 V, 1 mA, 50 pF"),
-    "wakeup_overshoot": ("Wake-up overshoot", "the same run"),
+    "wakeup_settle":    ("Wake-up time to within 2 mV", "PD falling, IN 1.2 V, 1 mA, 50 pF, the worse of "
+                         "a first wake-up and one after the buffer has run and PD has been high for 1 us"),
+    "wakeup_overshoot": ("Wake-up overshoot", "the same two wake-ups"),
     "iq":               ("Quiescent current", "no load, after READY"),
     "ipd":              ("Power-down current", "PD high, OUT floating"),
     "handoff":          ("Hand-off margin inside the follower overlap", "0 and 2 mA"),

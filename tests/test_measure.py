@@ -204,6 +204,48 @@ def test_offset_fails_on_a_short_run(tmp_path):
         measure.bench_offset(str(tmp_path))
 
 
+def wakeup_run(overshoot1=0.0, overshoot2=0.0, stop=6.975e-6):
+    """PD as the wake-up bench drives it; OUT rises to IN after each fall.
+
+    OUT settles exponentially (tau 100 ns) 0.9 us after PD falls, with a
+    bump of the given height 0.2 us later, and falls to 0 while PD is high.
+    """
+    t = np.arange(0, stop, 1e-9)
+    falls, rise = (100e-9, 4475e-9), 3475e-9
+    pd = np.where((t < falls[0]) | ((t >= rise) & (t < falls[1])), 1.8, 0.0)
+    pre = np.zeros_like(t)
+    out = np.zeros_like(t)
+    for fall, bump in zip(falls, (overshoot1, overshoot2)):
+        start = fall + 0.9e-6
+        pre = np.where((t >= fall + 0.5e-6) & (t < start), 1.8, pre)
+        rising = (t >= start) & ((t < rise) if fall < rise else (t >= fall))
+        out = np.where(rising, 1.2 * (1 - np.exp(-(t - start) / 100e-9)), out)
+        out = np.where(rising & (t >= start + 0.2e-6) & (t < start + 0.25e-6), 1.2 + bump, out)
+    return {"time": t, "v(pd_in)": pd, "v(in)": np.full_like(t, 1.2), "v(out)": out, "v(pre)": pre}
+
+
+@pytest.mark.parametrize("bumps", [(0.0, 0.05), (0.05, 0.0)])
+def test_wakeup_takes_the_worse_of_two(tmp_path, capsys, bumps):
+    write_table(tmp_path / "wakeup.dat", wakeup_run(*bumps))
+    measure.bench_wakeup(str(tmp_path))
+    text = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in text.splitlines())
+    bumped, clean = (1, 2) if bumps[0] else (2, 1)
+    assert float(figures["overshoot_mv"]) == pytest.approx(50, abs=0.01)
+    assert float(figures[f"overshoot{bumped}_mv"]) == pytest.approx(50, abs=0.01)
+    assert float(figures[f"overshoot{clean}_mv"]) < 0.01
+    expected = 0.9 + 0.1 * math.log(1.2 / 2e-3)
+    assert float(figures["settle1_us"]) == pytest.approx(expected, rel=0.01)
+    assert float(figures["settle2_us"]) == pytest.approx(expected, rel=0.01)
+    assert float(figures["settle_us"]) == pytest.approx(expected, rel=0.01)
+
+
+def test_wakeup_fails_without_a_second_wakeup(tmp_path):
+    write_table(tmp_path / "wakeup.dat", wakeup_run(stop=4e-6))
+    with pytest.raises(MeasureError):
+        measure.bench_wakeup(str(tmp_path))
+
+
 def track_run(vdd=1.8, spikes=(), stop=None):
     """IN as the track bench drives it, OUT 0.5 mV above, plus spikes.
 

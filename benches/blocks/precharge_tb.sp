@@ -19,25 +19,25 @@ Vlev   lev  0 0.9
 Vxa    xa   lev 0
 Voa    oa   lev 0
 Via    inna lev 1m
-XA     AVDD 0 xa oa inna hi lo lo hi olibuf_precharge
+XA     AVDD 0 xa oa inna hi lo lo hi hi lo olibuf_precharge
 Vxb    xb   lev 0
 Vob    ob   lev 0
 Vib    innb lev 1m
-XB     AVDD 0 xb ob innb lo hi hi lo olibuf_precharge
+XB     AVDD 0 xb ob innb lo hi hi lo hi lo olibuf_precharge
 
 * copy c: both paths open, X driven, INN on cinn through 1 GOhm for DC
 Vxc    xc   lev DC 0 AC 1
 Voc    oc   lev DC 0
 Rinc   innc lev 1g
 Cinc   innc 0 {cinn}
-XC     AVDD 0 xc oc innc lo hi lo hi olibuf_precharge
+XC     AVDD 0 xc oc innc lo hi lo hi hi lo olibuf_precharge
 
 * copy d: both paths open, INN forced, for DC leakage. X and OUT sit 50 mV
 * above INN, the way round that biases the switch wells towards INN.
 Vxd    xd   innd 50m
 Vod    od   innd 50m
 Vid    innd 0 0.9
-XD     AVDD 0 xd od innd lo hi lo hi olibuf_precharge
+XD     AVDD 0 xd od innd lo hi lo hi hi lo olibuf_precharge
 
 * copies for charge injection: the closed path opens at 10 ns, INN floats
 Vpre   pre   0 PWL(0 {vdd} 10n {vdd} 10.2n 0)
@@ -45,17 +45,17 @@ Vpren  pre_n 0 PWL(0 0 10n 0 10.2n {vdd})
 Vl1    l1 0 0.3
 Vl2    l2 0 0.9
 Vl3    l3 0 {vdd-0.3}
-XJP1   AVDD 0 l1 l1 jp1 pre pre_n lo hi olibuf_precharge
+XJP1   AVDD 0 l1 l1 jp1 pre pre_n lo hi hi lo olibuf_precharge
 Cjp1   jp1 0 {cinn}
-XJP2   AVDD 0 l2 l2 jp2 pre pre_n lo hi olibuf_precharge
+XJP2   AVDD 0 l2 l2 jp2 pre pre_n lo hi hi lo olibuf_precharge
 Cjp2   jp2 0 {cinn}
-XJP3   AVDD 0 l3 l3 jp3 pre pre_n lo hi olibuf_precharge
+XJP3   AVDD 0 l3 l3 jp3 pre pre_n lo hi hi lo olibuf_precharge
 Cjp3   jp3 0 {cinn}
-XJC1   AVDD 0 l1 l1 jc1 lo hi pre pre_n olibuf_precharge
+XJC1   AVDD 0 l1 l1 jc1 lo hi pre pre_n hi lo olibuf_precharge
 Cjc1   jc1 0 {cinn}
-XJC2   AVDD 0 l2 l2 jc2 lo hi pre pre_n olibuf_precharge
+XJC2   AVDD 0 l2 l2 jc2 lo hi pre pre_n hi lo olibuf_precharge
 Cjc2   jc2 0 {cinn}
-XJC3   AVDD 0 l3 l3 jc3 lo hi pre pre_n olibuf_precharge
+XJC3   AVDD 0 l3 l3 jc3 lo hi pre pre_n hi lo olibuf_precharge
 Cjc3   jc3 0 {cinn}
 
 .control

@@ -206,15 +206,17 @@ after PD falls, 1.79 us to 1.83 us at 24 MHz. The break of one cycle keeps
 the OTA's inverting input from being connected to X and to OUT at once, and
 it is taken out of CLOSE_CYCLES.
 
-In the wake-up testbench at tt (``make datasheet`` at commit 43d1c5c,
-extracted drawn blocks, other blocks schematic) PRE rose 0.952 us and fell
-1.494 us after PD fell, OUT stood 26.3 mV below IN at the end of PRE, and
-OUT settled within 2 mV of its final value 1.57 us after PD fell
-(figure 5.4). The replica error is larger than the 8 mV that the
-architecture aims at (the design notes, section 2.7), but the loop removes
-it during CLOSE with 0.02 mV of overshoot. During PRE OUT rose without
-falling back by more than 6.3 mV, and passed 1.17 V 0.29 us after PRE
-rose.
+The wake-up testbench wakes the buffer up twice: first from the operating
+point with PD high, then after the buffer has run and PD has been high for
+1 us. At tt (``make datasheet`` at commit 922e9c7, extracted drawn blocks,
+other blocks schematic) the two wake-ups agreed to 0.03 ns and 0.001 mV
+(figure 5.4): PRE rose 0.952 us and fell 1.494 us after PD fell, OUT stood
+26.4 mV below IN at the end of PRE, and OUT settled within 2 mV of its
+final value 1.57 us after PD fell. The replica error is larger than the
+8 mV that the architecture aims at (the design notes, section 2.7), but the
+loop removes it during CLOSE with 0.02 mV of overshoot. During PRE OUT rose
+without falling back by more than 9.0 mV, and passed 1.17 V 0.41 us after
+PRE rose.
 
 6.2 Power-down
 --------------
@@ -275,7 +277,7 @@ olibuf_r2rdet     90,402 um2    both detectors, replicas and interlock
 ================  ============  ==========================================
 
 The follower pairs MNSF and MND, and MPSF and MPD, are drawn common-centroid.
-The pictures below are made by ``make layout-png`` at commit 43d1c5c, and the
+The pictures below are made by ``make layout-png`` at commit 922e9c7, and the
 layout script has not changed since.
 
 .. figure:: layout_olibuf_outstage.png
@@ -355,7 +357,7 @@ ff_hot     17.2 mV     18.3 mV       0.37, 1.00 mV   40 uVrms   32.8 mV
 =========  ==========  ============  ==============  =========  ===========
 
 The kick train and the aggressor were also run for 10 us on the transistors
-at tt (``make kick-train`` at commit 43d1c5c, extracted drawn blocks, other
+at tt (``make kick-train`` at commit 922e9c7, extracted drawn blocks, other
 blocks schematic), beside the model's prediction of the same span without
 offset and noise. The peak error was 28.5 mV from the model and 28.1 mV from
 the transistors, and the two waveforms differed by 2.2 mV at most
@@ -391,9 +393,9 @@ from a small kick is 0.12 to 0.29. The design notes (section 6.2) give the
 attempts.
 
 Above the global crossover the magnitude of Zout rises to a peak of 48 ohm
-to 114 ohm between 25 MHz and 71 MHz, where the stage resonates with the
+to 114 ohm between 25 MHz and 89 MHz, where the stage resonates with the
 load, and the supply rejection falls to 1.8 dB to 9.8 dB between 28 MHz and
-71 MHz, in the fifteen ac runs of ``make datasheet`` at commit 43d1c5c
+89 MHz, in the fifteen ac runs of ``make datasheet`` at commit 922e9c7
 (extracted drawn blocks, other blocks schematic). The highest peak and the
 lowest rejection are at ss_cold and OUT 0.5 V, where MNSF works alone.
 Before the switches were moved to the follower drains the same runs read

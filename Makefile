@@ -152,7 +152,7 @@ mismatch: rtl pex
 	  | sed 's|build/signoff/mismatch_crossed/spec/||; s|/post.log:| |' >> records/mismatch_crossed.txt
 	signoff sim $(CONFIG) wakeup --corner ss_cold,tt --samples 10 \
 	  --out build/signoff/mismatch_wakeup | tee records/mismatch_wakeup.txt
-	grep -H '^settle_us\|^overshoot_mv\|^pre_error_mv' build/signoff/mismatch_wakeup/spec/*/*_sample_*/post.log \
+	grep -H '^settle\|^overshoot\|^pre_error' build/signoff/mismatch_wakeup/spec/*/*_sample_*/post.log \
 	  | sed 's|build/signoff/mismatch_wakeup/spec/||; s|/post.log:| |' >> records/mismatch_wakeup.txt
 
 # the shortest testbench of each block once at each crossed corner, the

@@ -142,8 +142,8 @@ by ``scripts/datasheet.py`` from the spec/values.csv of a sign-off run.
 
 The crossed corners were run in the same CI run
 (``signoff run signoff/olibuf_crossed.toml``, extracted drawn blocks, other
-blocks schematic). The worst track error was 1.71 mV (ff_hot_low) against
-8 mV, and the least hand-off margin 9.5 mV (ss_cold_fast_passives).
+blocks schematic). The worst track error was 1.72 mV (ff_hot_low) against
+8 mV, and the least hand-off margin 9.7 mV (ss_cold_fast_passives).
 
 The project's own configuration (``signoff run signoff/olibuf_own.toml``)
 holds a track row that the function bench cannot see: IN moves in 40 mV
@@ -156,10 +156,10 @@ the same CI run (extracted drawn blocks, other blocks schematic).
 ===============================  ==================================  =====  =============  ======================  ======
 Parameter                        Conditions                          Limit  Typical (tt)   Worst (corner, load)    Status
 ===============================  ==================================  =====  =============  ======================  ======
-Track error across the hand-off  0, 1 and 2 mA, 50 pF, nine corners  8 mV   5.5 to 6.7 mV  8.87 mV (ff_hot, 0 mA)  missed
+Track error across the hand-off  0, 1 and 2 mA, 50 pF, nine corners  8 mV   5.6 to 6.6 mV  8.88 mV (ff_hot, 0 mA)  missed
 ===============================  ==================================  =====  =============  ======================  ======
 
-It is missed at ff_hot at 0 mA and at 1 mA (8.31 mV) and met at the other
+It is missed at ff_hot at 0 mA and at 1 mA (8.32 mV) and met at the other
 25 points, with 3.2 mV to 7.4 mV at the crossed corners (section 9.3).
 
 The drawn configuration (``signoff run signoff/olibuf_drawn.toml``) holds
@@ -372,24 +372,25 @@ hand-off transients that set the offset row (section 9.1).
 
 The offset row is not met. Its figure is the largest magnitude of OUT-IN over a
 staircase of 33 levels from 0.3 V to AVDD-0.3 V at 2 mA, 3 sigma of 30
-mismatch samples. In the CI run of section 4 it was 6.2 mV at tt, 6.7 mV at
-ss_hot, 9.9 mV at ff_hot, 145.8 mV at ff_cold and 171.0 mV at ss_cold
-against 8 mV (extracted drawn blocks, other blocks schematic). The cold
-figures come from one sample each (289 mV at ss_cold, 243 mV at ff_cold), in
-which a level of the staircase takes IN past the reach of the follower in
-use before the hand-off has ended, so that OUT clips until the other
-follower takes over. The design notes (sections 2.22 and 6.1) give the cause
-and the attempts.
+mismatch samples. In the CI run of section 4 it was 7.19 mV at tt, 6.77 mV
+at ss_hot, 7.10 mV at ff_cold, 9.18 mV at ff_hot and 28.0 mV at ss_cold
+against 8 mV (extracted drawn blocks, other blocks schematic). The ss_cold
+figure comes from one sample, which reads 43.6 mV at IN 0.75 V on the
+falling staircase, while the other 29 read 9.3 mV or less. That sample was
+not traced. In the cold outliers traced before, a level of the staircase
+took IN past the reach of the follower in use before the hand-off had
+ended, so that OUT clipped until the other follower took over. The design
+notes (sections 2.22 and 6.1) give the cause and the attempts.
 
 9.2 Stability
 -------------
 
 The stability row is not met. The least phase margin in the same CI run was
-38.6 deg at ff_cold and OUT 0.9 V, in the global loop at 0 mA with MNSF
+39.6 deg at ff_cold and OUT 0.9 V, in the global loop at 0 mA with MNSF
 alone inside the detectors' hysteresis band, against 45 deg, with 43.2 deg
 at ss_cold and 0.3 V and 44.5 deg at ss_cold and 0.7 V in the local loop at
-1 mA, and 45.4 deg or more at every other point. At 0 mA the damping read
-from a small kick is 0.12 to 0.29. The design notes (section 6.2) give the
+1 mA, and 45.5 deg or more at every other point. At 0 mA the damping read
+from a small kick is 0.13 to 0.29. The design notes (section 6.2) give the
 attempts.
 
 Above the global crossover the magnitude of Zout rises to a peak of 48 ohm
@@ -410,11 +411,12 @@ in small steps or on a slow ramp. The project's track bench moves IN in
 40 mV levels of 1.1 us over the whole range and back, and on 50 mV/us ramps
 across the hand-off, and reads the largest magnitude of OUT-IN after the
 first 0.4 us of each level and over each ramp. In the CI run of section 4 it
-read 8.87 mV at ff_hot and 0 mA and 8.31 mV at ff_hot and 1 mA, on the way
+read 8.88 mV at ff_hot and 0 mA and 8.32 mV at ff_hot and 1 mA, on the way
 down through 0.615 V where MNSF takes over from MPSF, against 8 mV, and
 7.8 mV or less at every other corner and load (``signoff run
 signoff/olibuf_own.toml``, extracted drawn blocks, other blocks schematic).
-With the simulation step halved the figure at ff_hot and 0 mA read 9.27 mV
+The figure moves with the simulation step: with the step halved, on the
+circuit before its power-down ties, it read 9.27 mV at ff_hot and 0 mA
 (design notes, section 5.12). The design notes (sections 2.20 and 6.3) give
 the cause and the three attempts.
 

@@ -12,7 +12,7 @@ the reason for none, and the bench or run that covers it. The later cases
 R-1 to R-4 come from a second reading of the plan; they are listed with the
 result of the shortest simulation that shows them. The findings DR-11 to
 DR-25 come from the measurement of the first circuit and from a reading of
-the revised plan, DR-27 from the measurement of the built buffer, and
+the revised plan, DR-27 and DR-28 from the measurement of the built buffer, and
 section 4 gives their status on the reworked circuit.
 
 2 Findings of the first review
@@ -262,4 +262,9 @@ simulated from their extracted layout.
      - 40 mV steps or 50 mV/us ramps across the hand-off, 0 and 1 mA: OUT off IN by up to 322 mV.
      - high
      - Followers switched at their drains, gates ramped.
-     - track, nine corners: 8.87 mV (ff_hot). Open.
+     - track, nine corners: 8.88 mV (ff_hot). Open.
+   * - DR-28
+     - Wake-up after a run: 311 mV overshoot at ss_cold; X, INN and OTA nodes floated in power-down.
+     - high
+     - X and INN tied to OUT; OTA nodes and G2O clamped.
+     - wakeup, two wake-ups: 0.74 mV worst. Closed.

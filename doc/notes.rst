@@ -341,6 +341,17 @@ follower takes over. The same bench on the schematics (``signoff sim
 delay. A faster ramp than 2.5 uA into 1 pF was not run; a slower one
 (2 uA) raised the schematic figure at ss_cold to 221.7 mV.
 
+In the CI run of commit e9a3c41, with the power-down ties of section 2.23,
+the row reads 28.0 mV at ss_cold, set by one sample (43.6 mV at IN 0.75 V
+on the falling staircase; the other 29 read 9.3 mV or less), 7.10 mV at
+ff_cold, 9.18 mV at ff_hot, 7.19 mV at tt and 6.77 mV at ss_hot. These are
+other samples, not the same ones mended: added devices change the mismatch
+draws of the devices after them. With mismatch on, the first sample at
+ss_cold read OUT - IN at the operating point of -0.52 mV with the added
+devices and -1.25 mV with them taken out; with mismatch off both read
+-0.24 mV (operating points of that sample's deck, both netlists). The
+mechanism above was not removed, and the cold figures move with the draw.
+
 2.23 Wake-up after a run
 ------------------------
 
@@ -376,6 +387,12 @@ still deciding at IN 1.2 V and ss_cold (sw1 and sw2 were the same), and the
 supply and stack nodes of the starved switch drivers (A1U, A2D, A2M, A3T),
 a few femtofarads against the 1 pF ramp capacitors. The power-down current
 at ff_hot is 0.128 uA, as before (ipd bench, extracted).
+
+In the CI run of commit e9a3c41 the rows read 1.55 us to 1.59 us and
+0.019 mV to 0.74 mV (ff_hot, first wake-up) over the five corners, and the
+two wake-ups differ by at most 0.04 ns and 0.06 mV at each corner. The first
+wake-up's overshoot fell too, at ss_cold from 1.31 mV to 0.04 mV with the
+first step alone, which starts PRE with X on OUT, 0 V, in place of 0.16 V.
 
 3 OTA and bias
 ==============
@@ -709,6 +726,10 @@ not by the input pair.
    commit 98e20d9). The cold figures come from one sample each (section
    2.22).
 
+The power-down ties of section 2.23 are no attempt at this row, but change
+its samples: 28.0 mV at ss_cold (one sample), 9.18 mV at ff_hot, 7.19 mV at
+tt, 6.77 mV at ss_hot and 7.10 mV at ff_cold (CI run of commit e9a3c41).
+
 6.2 Stability
 -------------
 
@@ -740,11 +761,13 @@ the four. The kick damping printed beside each margin was 0.13 to 0.19 at
 0 mA where MNSF works alone, which is less than the margins suggest.
 
 With the stage of section 2.20 and the same XRZ and hold, the least margins
-are 38.6 deg at ff_cold 0.9 V in the global loop at 0 mA, 43.2 deg at
+are 39.6 deg at ff_cold 0.9 V in the global loop at 0 mA, 43.2 deg at
 ss_cold 0.3 V and 44.5 deg at ss_cold 0.7 V in the local loop at 1 mA, and
-45.4 deg or more at every other point, with kick dampings of 0.12 to 0.29 at
-0 mA (CI run of commit 98e20d9). At ff_cold, 0.9 V lies inside the
-detectors' hysteresis band and the operating point has MNSF alone. MPSF then
+45.5 deg or more at every other point, with kick dampings of 0.13 to 0.29 at
+0 mA (CI run of commit e9a3c41; 38.6 deg at ff_cold 0.9 V in that of
+98e20d9, before the power-down ties of section 2.23). At ff_cold, 0.9 V
+lies inside the detectors' hysteresis band and the operating point has MNSF
+alone. MPSF then
 sits with its drain on OUT through XSW2O and no current, and its channel,
 from GP to OUT, with the 5 pF from X to GP, couples X to OUT around MNSF.
 tt, ss_hot and ff_hot stay at 46.0 deg or more.
@@ -772,9 +795,10 @@ read 26.7 mV to 322 mV (extracted) and 22.8 mV to 61.6 mV (schematic).
    1 pF, with make-before-break from the sensing copies XK1 and XK2: 3.2 mV
    to 7.8 mV at 25 points, and 8.87 mV at ff_hot, 0 mA and 8.31 mV at
    ff_hot, 1 mA, both on the staircase down through 0.615 V (``signoff run
-   signoff/olibuf_own.toml`` in the CI run of commit 98e20d9). The offset
-   row at ss_cold on the schematics fell to 13.4 mV against 110.5 mV with
-   the RC links.
+   signoff/olibuf_own.toml`` in the CI run of commit 98e20d9; 8.88 mV and
+   8.32 mV in that of e9a3c41, with the power-down ties of section 2.23).
+   The offset row at ss_cold on the schematics fell to 13.4 mV against
+   110.5 mV with the RC links.
 
 The third attempt is the circuit kept, the best least figure of the three
 that also keeps the other rows. The error left at ff_hot comes on the way

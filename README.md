@@ -35,7 +35,7 @@ The signal runs from IN through the OTA and the output stage to OUT.
 
 The figures below come from the sign-off runs of `make test` (`signoff run`
 on signoff/olibuf.toml, signoff/olibuf_crossed.toml, signoff/olibuf_drawn.toml
-and signoff/olibuf_own.toml) in the CI run of 2026-12-22 at commit 98e20d9,
+and signoff/olibuf_own.toml) in the CI run of 2026-12-22 at commit e9a3c41,
 at every corner of the locked limits, with 30 mismatch samples for offset.
 In every run the output stage, the pass device and the detectors are
 simulated from the extraction of their layout ("extracted" below), and the
@@ -47,28 +47,28 @@ verdicts were SIGNOFF OPEN for olibuf, olibuf_drawn and olibuf_own and
 SIGNOFF PASS for olibuf_crossed, with every failed item on signoff/pending,
 which gives the reason for each. The four planted faults (two in circuits,
 one in the layout, one in the sequencer) were each caught. The whole of
-.ci/run, in a fresh clone with an empty HOME, took 25.5 minutes on 8 cores
-and 164 CPU-minutes.
+.ci/run, in a fresh clone with an empty HOME, took 27.7 minutes on 8 cores
+and 176 CPU-minutes.
 
 | Row | Limit | Typical (tt) | Worst (corner) | Netlist | Status |
 |---|---|---|---|---|---|
 | function_tt, track error | 8 mV | 0.54 mV | | extracted | met |
-| function, track error | 8 mV | 0.54 mV | 1.72 mV (ff_hot) | extracted | met |
-| function_crossed | 8 mV | | 1.71 mV (ff_hot_low) | extracted | met |
-| track across the hand-off (own configuration) | 8 mV | 5.5 to 6.7 mV | 8.87 mV (ff_hot, 0 mA) | extracted | pending |
+| function, track error | 8 mV | 0.54 mV | 1.73 mV (ff_hot) | extracted | met |
+| function_crossed | 8 mV | | 1.72 mV (ff_hot_low) | extracted | met |
+| track across the hand-off (own configuration) | 8 mV | 5.6 to 6.6 mV | 8.88 mV (ff_hot, 0 mA) | extracted | pending |
 | zout_2mhz at 1 mA | 5 ohm | 1.80 to 2.65 ohm | 4.92 ohm (ss_hot, 1.2 V) | extracted | met |
 | load_step | 60 mV | 16.1 to 21.4 mV | 31.3 mV (ss_hot, 1.2 V) | extracted | met |
 | psrr_1mhz | 26 dB | 43.5 to 49.9 dB | 36.6 dB (ss_hot, 1.2 V) | extracted | met |
-| offset, 3 sigma of 30 | 8 mV | 6.2 mV | 171.0 mV (ss_cold) | extracted | pending |
-| wakeup_settle | 2 us | 1.57 us | 1.59 us (ss_hot) | extracted | met |
-| wakeup_overshoot | 20 mV | 0.02 mV | 1.31 mV (ss_cold) | extracted | met |
+| offset, 3 sigma of 30 | 8 mV | 7.19 mV | 28.0 mV (ss_cold) | extracted | pending |
+| wakeup_settle, worse of two wake-ups | 2 us | 1.57 us | 1.59 us (ss_hot) | extracted | met |
+| wakeup_overshoot, worse of two wake-ups | 20 mV | 0.02 mV | 0.74 mV (ff_hot) | extracted | met |
 | iq | 700 uA | 647 to 668 uA | | extracted | met |
 | ipd | 1 uA | | 0.13 uA (ff_hot) | extracted | met |
 | handoff margin | 0 mV | 63.7 mV | 6.7 mV (ss_cold) | extracted | met |
-| handoff_crossed margin | 0 mV | | 9.5 mV (ss_cold_fast_passives) | extracted | met |
-| stability | 45 deg | 46.0 to 56.6 deg | 38.6 deg (ff_cold, 0.9 V) | extracted | pending |
+| handoff_crossed margin | 0 mV | | 9.7 mV (ss_cold_fast_passives) | extracted | met |
+| stability | 45 deg | 46.0 to 56.6 deg | 39.6 deg (ff_cold, 0.9 V) | extracted | pending |
 | psrr_10khz (stretch) | 50 dB | 82.2 to 89.9 dB | 73.5 dB (ss_hot, 1.2 V) | extracted | met |
-| noise (stretch) | 60 uVrms | 33.7 to 46.4 uVrms | 50.5 uVrms (ff_hot, 0.5 V) | extracted | met |
+| noise (stretch) | 60 uVrms | 33.7 to 46.4 uVrms | 50.7 uVrms (ff_hot, 0.5 V) | extracted | met |
 | model_agreement, load-step peak | 15 % | 10.9 % | | model against extracted | met |
 | model_kick_error (stretch) | none | 32.1 mV | 34.3 mV (ss_hot) | model | printed |
 | logic_bench, failures | 0 | 0 | | RTL | met |
@@ -82,10 +82,10 @@ and 164 CPU-minutes.
 
 The track row of the project's own configuration moves IN in 40 mV levels
 and on 50 mV/us ramps across the hand-off, where the function bench steps it
-by 0.6 V or more. It fails at ff_hot at 0 mA (8.87 mV) and 1 mA (8.31 mV)
-and is met at the other 25 points. The offset row is met at tt and ss_hot
-and fails at ff_hot (9.9 mV) and at the cold corners, where one sample in
-30 takes IN past a follower's reach before the hand-off ends. The stability
+by 0.6 V or more. It fails at ff_hot at 0 mA (8.88 mV) and 1 mA (8.32 mV)
+and is met at the other 25 points. The offset row is met at tt, ss_hot and
+ff_cold and fails at ff_hot (9.18 mV) and at ss_cold (28.0 mV), where one
+sample in 30 reads 43.6 mV on the falling staircase. The stability
 row fails at ff_cold, 0.9 V in the global loop at no load and at ss_cold in
 the local loop at 1 mA. The three rows of the drawn configuration are met,
 but stay open until the undrawn blocks have a layout. The design notes give

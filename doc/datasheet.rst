@@ -225,12 +225,12 @@ A rising edge of PD clears every sequencer output at once, without the
 clock. With every enable low, each mirror branch is cut and each bias line
 clamped, G is held at AVDD so that MPCS is off, GN, X, GP and INN are tied
 to OUT, the OTA's inner nodes are clamped, SW1 and SW2 are held on with
-XSW2O open, and OUT floats. X and INN stay tied to OUT through BIAS, so
-PRE starts from the same state whether the buffer has run or not. The 10 uA of IBIAS is steered to
-AVSS from the bias source's own supply, so it does not appear in the AVDD
-current. The power-down current was 0.13 uA at ff_hot (1.98 V, 85 C)
-against 1 uA in the CI run of section 4 (extracted drawn blocks, other
-blocks schematic).
+XSW2O open, and OUT floats. X and INN stay tied to OUT through BIAS, so PRE
+starts from the same state whether the buffer has run or not. The 10 uA of
+IBIAS is steered to AVSS from the bias source's own supply, so it does not
+appear in the AVDD current. The power-down current was 0.13 uA at ff_hot
+(1.98 V, 85 C) against 1 uA in the CI run of section 4 (extracted drawn
+blocks, other blocks schematic).
 
 6.3 Sequencer verification
 --------------------------

@@ -240,14 +240,19 @@ def wakeup_figures(t, vin, out, pre, t_pd, t_stop):
     }
 
 
+def wakeup_edges(t, pd):
+    """PD edges of the wake-up bench: first fall, rise, second fall."""
+    half = 0.5 * float(np.max(pd))
+    t_pd1 = crossing(t, pd, half, -1)
+    t_up = crossing(t, pd, half, +1, after=t_pd1)
+    return t_pd1, t_up, crossing(t, pd, half, -1, after=t_up)
+
+
 def bench_wakeup(folder):
     """Two wake-ups, the second after 1 us of power-down; the rows take the worse."""
     table = read_table(os.path.join(folder, "wakeup.dat"))
     t, pd, vin, out, pre = (column(table, name) for name in ("time", "pd_in", "in", "out", "pre"))
-    half = 0.5 * float(np.max(pd))
-    t_pd1 = crossing(t, pd, half, -1)
-    t_up = crossing(t, pd, half, +1, after=t_pd1)
-    t_pd2 = crossing(t, pd, half, -1, after=t_up)
+    t_pd1, t_up, t_pd2 = wakeup_edges(t, pd)
     first = wakeup_figures(t, vin, out, pre, t_pd1, t_up)
     second = wakeup_figures(t, vin, out, pre, t_pd2, t[-1])
     for number, figures in ((1, first), (2, second)):

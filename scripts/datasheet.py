@@ -381,10 +381,7 @@ def plot_wakeup(runs, limits, path):
     folder = runs.folder("wakeup", "tt")
     table = measure.read_table(os.path.join(folder, "wakeup.dat"))
     t, pd, vin, out, pre = (measure.column(table, name) for name in ("time", "pd_in", "in", "out", "pre"))
-    half = 0.5 * float(np.max(pd))
-    t_pd1 = measure.crossing(t, pd, half, -1)
-    t_up = measure.crossing(t, pd, half, +1, after=t_pd1)
-    t_pd2 = measure.crossing(t, pd, half, -1, after=t_up)
+    t_pd1, t_up, t_pd2 = measure.wakeup_edges(t, pd)
     limit = limit_of(limits, "wakeup_settle", "max")
     shown = min(t_up - t_pd1, t[-1] - t_pd2)
 

@@ -159,8 +159,10 @@ Parameter                        Conditions                          Limit  Typi
 Track error across the hand-off  0, 1 and 2 mA, 50 pF, nine corners  8 mV   5.6 to 6.6 mV  8.88 mV (ff_hot, 0 mA)  missed
 ===============================  ==================================  =====  =============  ======================  ======
 
-It is missed at ff_hot at 0 mA and at 1 mA (8.32 mV) and met at the other
-25 points, with 3.2 mV to 7.4 mV at the crossed corners (section 9.3).
+It is missed at ff_hot where IN falls across the hand-off: at 0 mA in 40 mV
+levels (8.88 mV) and on the ramp (8.19 mV), and at 1 mA in 40 mV levels
+(8.32 mV). It is met at the other 25 points, with 3.2 mV to 7.4 mV at the
+crossed corners (section 9.3).
 
 The drawn configuration (``signoff run signoff/olibuf_drawn.toml``) holds
 one row on each drawn block alone. In the same CI run its figures equal
@@ -385,13 +387,21 @@ notes (sections 2.22 and 6.1) give the cause and the attempts.
 9.2 Stability
 -------------
 
-The stability row is not met. The least phase margin in the same CI run was
-39.6 deg at ff_cold and OUT 0.9 V, in the global loop at 0 mA with MNSF
-alone inside the detectors' hysteresis band, against 45 deg, with 43.2 deg
-at ss_cold and 0.3 V and 44.5 deg at ss_cold and 0.7 V in the local loop at
-1 mA, and 45.5 deg or more at every other point. At 0 mA the damping read
-from a small kick is 0.13 to 0.29. The design notes (section 6.2) give the
-attempts.
+The stability row is not met. At each level and load it takes the lesser
+margin of two breaks: the global loop broken at INN with the local loop
+closed, and the local loop broken at G with the global loop held open at AC,
+INN following OUT through a 1 ohm and 1 uF hold (a pole at 160 kHz). In the
+same CI run the least margin was 39.6 deg at ff_cold and OUT 0.9 V, in the
+global loop at 0 mA with MNSF alone inside the detectors' hysteresis band,
+against 45 deg, with 43.2 deg at ss_cold and 0.3 V and 44.5 deg at ss_cold
+and 0.7 V in the local loop at 1 mA. Every loop passes through G, so the
+local break, with the global loop held open, does not give the margin of the
+closed buffer there. With the global loop closed the margin at G is lower,
+as the damping of 0.13 to 0.29 at 0 mA shows. The same run reads that
+damping from a 0.1 pC kick into OUT at each level and corner. It was 0.29 to
+0.46 at 1 mA and 0.32 to 0.53 at 2 mA, and a second-order loop with a
+damping of 0.13 to 0.29 has 15 deg to 32 deg of phase margin. The design
+notes (section 6.2) give the attempts.
 
 Above the global crossover the magnitude of Zout rises to a peak of 48 ohm
 to 114 ohm between 25 MHz and 89 MHz, where the stage resonates with the
@@ -406,13 +416,14 @@ Before the switches were moved to the follower drains the same runs read
 9.3 Track error across the hand-off
 -----------------------------------
 
-The track error fails at ff_hot at 0 and 1 mA when IN crosses the hand-off
-in small steps or on a slow ramp. The project's track bench moves IN in
-40 mV levels of 1.1 us over the whole range and back, and on 50 mV/us ramps
-across the hand-off, and reads the largest magnitude of OUT-IN after the
-first 0.4 us of each level and over each ramp. In the CI run of section 4 it
-read 8.88 mV at ff_hot and 0 mA and 8.32 mV at ff_hot and 1 mA, on the way
-down through 0.615 V where MNSF takes over from MPSF, against 8 mV, and
+The track error fails at ff_hot when IN falls across the hand-off in small
+steps, at 0 and 1 mA, or on a slow ramp, at 0 mA. The project's track bench
+moves IN in 40 mV levels of 1.1 us over the whole range and back, and on
+50 mV/us ramps across the hand-off, and reads the largest magnitude of
+OUT-IN after the first 0.4 us of each level and over each ramp. In the CI
+run of section 4 it read 8.88 mV at ff_hot and 0 mA and 8.32 mV at ff_hot
+and 1 mA on the levels down through 0.615 V, where MNSF takes over from
+MPSF, and 8.19 mV at ff_hot and 0 mA on the falling ramp, against 8 mV, and
 7.8 mV or less at every other corner and load (``signoff run
 signoff/olibuf_own.toml``, extracted drawn blocks, other blocks schematic).
 The figure moves with the simulation step: with the step halved, on the

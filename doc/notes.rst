@@ -733,8 +733,11 @@ tt, 6.77 mV at ss_hot and 7.10 mV at ff_cold (CI run of commit e9a3c41).
 6.2 Stability
 -------------
 
-The row takes the least valid margin of the local and global loops at 0, 1
-and 2 mA at four levels (limit 45 deg).
+The row takes the least valid margin of two breaks at 0, 1 and 2 mA at four
+levels (limit 45 deg): the global loop broken at INN with the local loop
+closed, and the local loop broken at G with the global loop held open at AC.
+Every loop passes through G, so the second does not see the margin at G of
+the closed buffer, which the kick damping of each run shows lower.
 
 1. G resistor XRZ of 2 kOhm with a 4.5 pF hold on X: 43.5 deg at ss_cold
    0.3 V, 43.6 deg at 0.7 V and 44.3 deg at 0.9 V, all in the local loop at

@@ -597,19 +597,23 @@ def write_curves(path, made, failed, runs_root):
 
 # parameter and conditions of each row; levels and corners come from the limits
 ROW_TEXT = {
-    "function_tt":      ("Track error after READY", "IN steps over 0.3 V to AVDD-0.3 V, 1 mA, 50 pF"),
+    "function_tt":      ("Track error after READY", "IN steps of 0.6 V or more over 0.3 V to AVDD-0.3 V, "
+                         "1 mA, 50 pF, read in the last 200 ns of each level"),
     "function":         ("Track error after READY", "the same run at every corner"),
     "zout_2mhz":        ("Output impedance at 2 MHz", "1 mA sourced, 50 pF"),
     "load_step":        ("Load-step peak deviation", "0.5 to 1.5 mA and back, 20 ns edges, 50 pF"),
     "psrr_1mhz":        ("PSRR at 1 MHz", "AVDD ripple, 1 mA"),
     "offset":           ("Offset, before trim", "IN 0.3 V to AVDD-0.3 V both ways, 2 mA"),
     "wakeup_settle":    ("Wake-up time to within 2 mV", "PD falling, IN 1.2 V, 1 mA, 50 pF, the worse of "
-                         "a first wake-up and one after the buffer has run and PD has been high for 1 us"),
+                         "a first wake-up from the operating point with PD high and one after the buffer "
+                         "has run and PD has been high for 1 us"),
     "wakeup_overshoot": ("Wake-up overshoot", "the same two wake-ups"),
     "iq":               ("Quiescent current", "no load, after READY"),
     "ipd":              ("Power-down current", "PD high, OUT floating"),
     "handoff":          ("Hand-off margin inside the follower overlap", "0 and 2 mA"),
-    "stability":        ("Phase margin, least of all loops", "0, 1 and 2 mA, 50 pF"),
+    "stability":        ("Phase margin, least of two breaks", "global loop broken at INN with the local loop "
+                         "closed, and local loop broken at G with the global loop held open at AC; "
+                         "0, 1 and 2 mA, 50 pF"),
     "psrr_10khz":       ("PSRR at 10 kHz", "AVDD ripple, 1 mA"),
     "noise":            ("Output noise, 10 Hz to 1 MHz", "1 mA, estimated from .noise"),
     "model_agreement":  ("Model against transistors, load-step peak", "error of the model"),

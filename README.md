@@ -66,7 +66,7 @@ and 176 CPU-minutes.
 | ipd | 1 uA | | 0.13 uA (ff_hot) | extracted | met |
 | handoff margin | 0 mV | 63.7 mV | 6.7 mV (ss_cold) | extracted | met |
 | handoff_crossed margin | 0 mV | | 9.7 mV (ss_cold_fast_passives) | extracted | met |
-| stability | 45 deg | 46.0 to 56.6 deg | 39.6 deg (ff_cold, 0.9 V) | extracted | pending |
+| stability, least of the global and local breaks | 45 deg | 46.0 to 56.6 deg | 39.6 deg (ff_cold, 0.9 V) | extracted | pending |
 | psrr_10khz (stretch) | 50 dB | 82.2 to 89.9 dB | 73.5 dB (ss_hot, 1.2 V) | extracted | met |
 | noise (stretch) | 60 uVrms | 33.7 to 46.4 uVrms | 50.7 uVrms (ff_hot, 0.5 V) | extracted | met |
 | model_agreement, load-step peak | 15 % | 10.9 % | | model against extracted | met |
@@ -82,14 +82,18 @@ and 176 CPU-minutes.
 
 The track row of the project's own configuration moves IN in 40 mV levels
 and on 50 mV/us ramps across the hand-off, where the function bench steps it
-by 0.6 V or more. It fails at ff_hot at 0 mA (8.88 mV) and 1 mA (8.32 mV)
-and is met at the other 25 points. The offset row is met at tt, ss_hot and
+by 0.6 V or more. It fails at ff_hot where IN falls across the hand-off, at
+0 mA (8.88 mV in 40 mV levels, 8.19 mV on the ramp) and 1 mA (8.32 mV), and
+is met at the other 25 points. The offset row is met at tt, ss_hot and
 ff_cold and fails at ff_hot (9.18 mV) and at ss_cold (28.0 mV), where one
-sample in 30 reads 43.6 mV on the falling staircase. The stability
-row fails at ff_cold, 0.9 V in the global loop at no load and at ss_cold in
-the local loop at 1 mA. The three rows of the drawn configuration are met,
-but stay open until the undrawn blocks have a layout. The design notes give
-the attempts at each unmet row. The datasheet (doc/datasheet.rst) gives
+sample in 30 reads 43.6 mV on the falling staircase. The stability row fails
+at ff_cold, 0.9 V in the global loop, broken at the OTA's inverting input
+INN, at no load and at ss_cold in the local loop, broken at the gate G of
+MPCS with the global loop held open at AC, at 1 mA. With the global loop
+closed the margin at G is lower, as the damping of 0.13 to 0.29 read from a
+small kick at no load shows. The three rows of the drawn configuration are
+met, but stay open until the undrawn blocks have a layout. The design notes
+give the attempts at each unmet row. The datasheet (doc/datasheet.rst) gives
 every figure with its conditions, the curves and the model's predictions.
 
 The drawn blocks pass DRC and LVS. The table gives their areas.

@@ -24,7 +24,7 @@ SIMCONFIG = $(if $(filter $(CORNER),$(CROSSED)),signoff/olibuf_crossed.toml,$(CO
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all run test deps-run deps-test rtl gmid $(BENCHES) $(BLOCKS) track seq flow kicks pd_pulse overrange vout-sweep mismatch crossed-blocks kick-train clean
+.PHONY: all run test deps-run deps-test rtl gmid $(BENCHES) $(BLOCKS) track stability_closed seq flow kicks pd_pulse overrange vout-sweep mismatch crossed-blocks kick-train clean
 
 all: rtl
 
@@ -107,9 +107,10 @@ test: deps-test rtl pex
 $(BENCHES): rtl pex
 	signoff sim $(SIMCONFIG) $@ --corner $(CORNER)
 
-# the track row and its loads live in the project's own configuration,
-# which holds the locked and the crossed corners
-track: rtl pex
+# the track row and its loads, and the loops broken with every other loop
+# closed, live in the project's own configuration, which holds the locked
+# and the crossed corners
+track stability_closed: rtl pex
 	signoff sim signoff/olibuf_own.toml $@ --corner $(CORNER)
 
 # block testbenches probe devices by name, so they run on the schematics

@@ -50,6 +50,21 @@ def read_table(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def read_point(path):
+    """The one row of values of a file of names and one row (an operating
+    point written with wrdata), by name."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        rows = [line.split() for line in handle if line.strip()]
+    if len(rows) != 2 or len(rows[0]) != len(rows[1]) or len(set(rows[0])) != len(rows[0]):
+        raise MeasureError(f"{path}: not one row of values under distinct names")
+    try:
+        return {name: float(field) for name, field in zip(rows[0], rows[1])}
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
 def column(table, name):
     wanted = {name.lower(), f"v({name.lower()})"}
     found = [key for key in table if key.lower() in wanted]
@@ -416,6 +431,42 @@ def bench_stability(folder):
         least = min(valid)
         worst = least if worst is None else min(worst, least)
     emit("pm_deg", worst)
+
+
+def bench_stability_closed(folder, ends, vout):
+    """Margins of the gate break and the global break, every other loop
+    closed, after IN's arrival from each end of the range.
+
+    Each end's runs lie in FOLDER/END. The operating point of every load
+    must keep the switch-line state that the arrival left, or the run
+    fails: a margin of another detector state is not the one asked for.
+    """
+    least = {"gate": None, "global": None}
+    for end in ends:
+        sub = os.path.join(folder, end)
+        arrival = read_point(os.path.join(sub, "arrive_state.dat"))
+        if abs(column(arrival, "out") - vout) > 0.05:
+            raise MeasureError(f"{end}: OUT is {column(arrival, 'out'):.4g} V at the end of the arrival")
+        for load in LOADS:
+            state = read_point(os.path.join(sub, f"closed_op_{load}.dat"))
+            for line in ("s1", "s2"):
+                if abs(column(state, line) - column(arrival, line)) > 0.3:
+                    raise MeasureError(f"{end} {load}: {line} left the state of the arrival")
+            if load == LOADS[0]:
+                emit(f"arrive_step_{end}_mv", (column(state, "out") - column(arrival, "out")) * 1e3)
+            table = {}
+            for loop in ("gate", "global"):
+                for injection in ("v", "i"):
+                    run = read_table(os.path.join(sub, f"closed_{loop}_{injection}_{load}.dat"))
+                    if "frequency" in table and not np.array_equal(table["frequency"],
+                                                                   column(run, "frequency")):
+                        raise MeasureError(f"the injection runs of {end} {load} differ in frequency")
+                    table.update(run)
+            for loop in ("gate", "global"):
+                pm = loop_margin(table, loop, f"{end}_{load}")[2]
+                least[loop] = pm if least[loop] is None else min(least[loop], pm)
+    emit("pm_gate_deg", least["gate"])
+    emit("pm_global_deg", least["global"])
 
 
 def handoff_parts(table):

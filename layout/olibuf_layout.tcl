@@ -48,8 +48,12 @@ array set size {
     XCFP    {mim     23     23}
     XMSNK   {nfet    0.5    2     15}
     XMPG    {pfet    0.18   4.67  1}
-    XRZ     {res     1      5}
+    XRZ     {res     1      8.75}
     XCZ     {mim     100    100}
+    XCV1    {mim     22     22}
+    XCV2    {mim     22     22}
+    XCIP    {mim     22     22}
+    XCIN    {mim     22     22}
     XK1     {pfet    0.25   1     1}
     XK1L    {nfet    2      0.42  1}
     XK2     {nfet    0.25   0.5   1}
@@ -842,19 +846,25 @@ proc olibuf_outstage {} {
     set top $::ycur
 
     # straps for every net on more than one channel, AVDD and GZ first, so
-    # that both lie under XCZ
+    # that both lie under XCZ, and last the nets of the bias-line holds,
+    # which climb beside XCZ to the holds above the capacitor column
+    set held {VB1 iosp VB2 iosn AVSS}
     set nets {AVDD GZ}
     set seen {}
     foreach name [lsort -dictionary [array names ::chan]] {
         foreach net $::chan($name) {
-            if {[lsearch -exact $seen $net] >= 0 && [lsearch -exact $nets $net] < 0} { lappend nets $net }
+            if {[lsearch -exact $seen $net] >= 0 && [lsearch -exact $nets $net] < 0
+                && [lsearch -exact $held $net] < 0} { lappend nets $net }
             lappend seen $net
         }
     }
+    lappend nets {*}$held
 
-    # capacitors: a column right of the straps, XCZ above the rows
+    # capacitors: a column right of the straps and of a second AVDD strap,
+    # XCZ above the rows, and the bias-line holds in the column beside XCZ
     set xs [expr {$::xright + 1.0}]
-    set xcap [expr {$xs + 1.4 * [llength $nets] + 3.0}]
+    set xavdd [expr {$xs + 1.4 * [llength $nets]}]
+    set xcap [expr {$xavdd + 1.4 + 3.0}]
     set y 0.0
     foreach {dev topnet botnet} {XCDN GN X  XCDP X GP  XT1C G1F AVSS  XT2C G2F AVSS  XCFN FN OUT  XCFP FP OUT} {
         lassign [mim $xcap $y $dev] x1 y1 x2 y2
@@ -866,6 +876,14 @@ proc olibuf_outstage {} {
     mim 1.0 $ycz XCZ
     lappend ::capys(AVDD) $ycz
     lappend ::capys(GZ) [expr {$ycz - 2.0}]
+    set ::capys(AVDD2) {}
+    foreach {dev topnet botnet} {XCV1 VB1 AVDD2  XCIP iosp AVDD2  XCV2 VB2 AVSS  XCIN iosn AVSS} {
+        lassign [mim $xcap $y $dev] x1 y1 x2 y2
+        cap_wire $botnet $xcap [expr {$y1 + 3.0}] bottom
+        cap_wire $topnet $xcap [expr {$y1 + 6.0}] top
+        set y [expr {$y2 + 3.0}]
+    }
+    if {$y > $ycz + 100.0} { error "the bias-line holds rise above XCZ" }
 
     # straps
     set i 0
@@ -875,6 +893,11 @@ proc olibuf_outstage {} {
         strap $net [expr {$xs + 1.4 * $i}] $extra
         incr i
     }
+    # the second AVDD strap, right of XCZ, for the holds of VB1 and iosp
+    set x1 $::strapx(AVDD)
+    strap AVDD $xavdd $::capys(AVDD2)
+    set ::strapx(AVDD2) $xavdd
+    set ::strapx(AVDD) $x1
 
     # the AVDD strap runs into the bottom plate of XCZ, GZ climbs on fourth metal
     set x $::strapx(GZ)

@@ -638,6 +638,75 @@ def test_stability_drops_a_global_reading_over_an_unstable_local_loop(tmp_path, 
     assert figure(text, "pm_deg") == pytest.approx(figure(text, "pm_local_1ma_deg"))
 
 
+def write_closed(folder, ends, gate_amps, global_amps, freq, states=None):
+    """Runs of stability.py closed: per end a folder with the arrival's last
+    state, each load's operating point and both breaks' injections."""
+    for end in ends:
+        sub = folder / end
+        sub.mkdir()
+        with open(sub / "arrive_state.dat", "w") as handle:
+            handle.write("out s1 s2\n0.9 0 1.8\n")
+        for load in measure.LOADS:
+            s2 = 1.8 if states is None else states[end][load]
+            with open(sub / f"closed_op_{load}.dat", "w") as handle:
+                handle.write(f"avdd v(OUT) v(IN) v(s1) v(s2)\n1.8 0.9001 0.9 0 {s2}\n")
+        for load, gate, global_ in zip(measure.LOADS, gate_amps[end], global_amps[end]):
+            for name, amp in (("gate", gate), ("global", global_)):
+                vx, vy, iy = injections(freq, amp)
+                voltages = {"frequency": freq}
+                currents = {"frequency": freq}
+                for part, value, columns in (("vx", vx, voltages), ("vy", vy, voltages), ("iy", iy, currents)):
+                    columns[f"{name}_{part}_re"] = value.real
+                    columns[f"{name}_{part}_im"] = value.imag
+                write_table(sub / f"closed_{name}_v_{load}.dat", voltages)
+                write_table(sub / f"closed_{name}_i_{load}.dat", currents)
+
+
+def test_closed_breaks_take_the_least_margin_of_each_break_over_both_ends(tmp_path, capsys):
+    freq = np.logspace(1, 9, 801)
+    good = poles(freq, 1000, 1e4, 80e6)
+    poor = poles(freq, 1000, 1e4, 3e6)
+    gates = {"low": [good] * 3, "high": [good, good, poor]}
+    globals_ = {"low": [good, poor, good], "high": [good] * 3}
+    write_closed(tmp_path, ("low", "high"), gates, globals_, freq)
+    measure.bench_stability_closed(str(tmp_path), ("low", "high"), 0.9)
+    text = capsys.readouterr().out
+    assert figure(text, "pm_gate_deg") == pytest.approx(figure(text, "pm_gate_high_2ma_deg"))
+    assert figure(text, "pm_global_deg") == pytest.approx(figure(text, "pm_global_low_1ma_deg"))
+    assert figure(text, "pm_gate_deg") < 30
+    assert figure(text, "pm_gate_low_0ma_deg") > 60
+    assert figure(text, "arrive_step_low_mv") == pytest.approx(0.1)
+
+
+def test_closed_breaks_fail_where_a_load_leaves_the_arrival_state(tmp_path):
+    freq = np.logspace(1, 9, 801)
+    good = poles(freq, 1000, 1e4, 80e6)
+    states = {"low": {"0ma": 1.8, "1ma": 1.8, "2ma": 0.0}, "high": {load: 1.8 for load in measure.LOADS}}
+    write_closed(tmp_path, ("low", "high"), {"low": [good] * 3, "high": [good] * 3},
+                 {"low": [good] * 3, "high": [good] * 3}, freq, states)
+    with pytest.raises(MeasureError, match="s2 left the state"):
+        measure.bench_stability_closed(str(tmp_path), ("low", "high"), 0.9)
+
+
+@pytest.mark.parametrize("missing", ["high/closed_gate_i_1ma.dat", "low/closed_op_2ma.dat",
+                                     "low/arrive_state.dat"])
+def test_closed_breaks_fail_without_a_run(tmp_path, missing):
+    freq = np.logspace(1, 9, 801)
+    good = poles(freq, 1000, 1e4, 80e6)
+    write_closed(tmp_path, ("low", "high"), {"low": [good] * 3, "high": [good] * 3},
+                 {"low": [good] * 3, "high": [good] * 3}, freq)
+    os.remove(tmp_path / missing)
+    with pytest.raises(MeasureError):
+        measure.bench_stability_closed(str(tmp_path), ("low", "high"), 0.9)
+
+
+def test_read_point_rejects_two_rows(tmp_path):
+    path = tmp_path / "op.dat"
+    path.write_text("avdd v(OUT)\n1.8 0.9\n1.8 0.9\n")
+    with pytest.raises(MeasureError):
+        measure.read_point(str(path))
+
+
 @pytest.mark.parametrize("missing", ["kick_2ma.dat", "stability_local_i_1ma.dat"])
 def test_stability_fails_without_a_run(tmp_path, missing):
     freq = np.logspace(1, 9, 801)

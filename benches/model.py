@@ -166,7 +166,11 @@ class Runner:
         """OUT against the input source at the SAR level, one mismatch seed."""
         header = self.mismatch_header(seed)
         circuit = self.circuit("ac")
-        control = (".control\nset num_threads=1\nop\n"
+        # Newton from the nominal nodesets, and where a sample's operating
+        # point lies too far from them, a 4 us transient at 10 ns steps: gmin
+        # and source stepping failed there, and the transient that followed
+        # them did not end in 15 minutes (ff_cold, seed 7)
+        control = (".control\nset num_threads=1\noptran 1 0 0 10n 4u 0\nop\n"
                    "let offset_mv = (v(OUT) - v(in_src)) * 1e3\n"
                    "echo \"offset_mv = $&offset_mv\"\n.endc\n.end\n")
         place = self.run(f"offset_{seed}", circuit + control, (), header=header)

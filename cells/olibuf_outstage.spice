@@ -115,14 +115,13 @@ XMSNK  OUT iosn AVSS AVSS sky130_fd_pr__nfet_01v8 W=30 L=0.5 nf=15
 * G load
 * The diode at 1:96 of MPCS sets the DC loop gain. RZ with CZ takes over the
 * G admittance above a few MHz, so that the G pole does not follow the
-* diode's load-dependent gm. RZ (3.5 kOhm) sets the local crossover at no
-* load, which must stay well above the global one: with MNSF alone and its
-* cut partner MPSF's channel on GP, the global loop kept 40 deg at ff_cold,
-* 0.9 V and 0 mA with 2 kOhm, and keeps 51 deg with 3.5 kOhm. It also sets
-* the local gain at 2 MHz: Zout at ff_hot_low and 1.2 V is 5.17 Ohm with
-* 2 kOhm and 4.85 Ohm with 3.5 kOhm. The diode must stay small, because it
-* shunts G at 2 MHz: at 1:48 Zout at ss_hot and 1.2 V rose from 4.2 to
-* 6.9 Ohm.
+* diode's load-dependent gm. RZ (3.5 kOhm) sets the local gain there: the
+* local crossover at no load, which must stay well above the global one,
+* and the local gain at 2 MHz, which Zout is divided by. At 2 kOhm the
+* global loop kept 40 deg at ff_cold, 0.9 V and 0 mA with MNSF alone, and
+* Zout at ff_hot_low and 1.2 V read 5.2 Ohm. The diode must stay small,
+* because it shunts G at 2 MHz: at 1:48 Zout at ss_hot and 1.2 V rose from
+* 4.2 to 6.9 Ohm.
 XMPG   G G AVDD AVDD sky130_fd_pr__pfet_01v8 W=4.67 L=0.18
 +      ad=1.354 as=1.354 pd=9.92 ps=9.92
 XRZ    G GZ AVSS sky130_fd_pr__res_high_po w=1 l=8.75
@@ -131,14 +130,16 @@ XCZ    GZ AVDD sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * bias-line hold
 * VB1, VB2, iosp and iosn carry no signal, but each sets the current of a
 * device in the local loop (MP1, MN1, the fold sources and sinks), and the
-* drawn wiring couples G and OUT into them. 1 pF on each to its own rail
-* holds them: with the stage extracted, the local margin at ss_cold, 0.3 V
-* and 1 mA, every other loop closed, was 33 deg without and is 51 deg with
-* them (RZ 2 kOhm). Each charges in about 0.1 us from its 10 uA at wake-up.
-XCV1   VB1 AVDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCV2   VB2 AVSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCIP   iosp AVDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCIN   iosn AVSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* drawn wiring couples G and OUT into them. 0.5 pF on each to its own rail
+* holds them: with the stage extracted, the margin at G with every other
+* loop closed is 63.6 deg at ss_cold, 0.3 V and 1 mA with them and 48.0 deg
+* without, and 52.5 deg against 44.5 deg at ff_cold, 1.2 V and 0 mA. With
+* 1 pF each the stage's bias came up late at wake-up, and OUT overshot IN by
+* 131 mV during PRE at ss_cold.
+XCV1   VB1 AVDD sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XCV2   VB2 AVSS sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XCIP   iosp AVDD sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XCIN   iosn AVSS sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * switch sensing
 * K1 rises to FN while SW1 conducts, K2 falls to FP while SW2 conducts.

@@ -394,6 +394,72 @@ two wake-ups differ by at most 0.04 ns and 0.06 mV at each corner. The first
 wake-up's overshoot fell too, at ss_cold from 1.31 mV to 0.04 mV with the
 first step alone, which starts PRE with X on OUT, 0 V, in place of 0.16 V.
 
+2.24 Bias lines coupled into the local loop
+-------------------------------------------
+
+With the stage of section 2.20 drawn and extracted, the loop broken at G
+with every other loop closed (section 5.14) read 32.7 deg at ss_cold,
+0.3 V and 1 mA, and the global loop at 0 mA 37.8 deg at ff_cold, 0.9 V
+(IN arrived from below, MNSF alone) and 38.9 deg at ff_hot, 0.6 V, where the
+stage of commit f7b1e2a read 46.3 deg, 45.9 deg and 45.9 deg. Zout at 2 MHz
+at ff_hot_low and 1.2 V read 5.15 Ohm against 4.67 Ohm (the same benches on
+a checkout of each commit, extracted drawn blocks, other blocks schematic).
+
+At 1 mA the loop at G crosses over where its gain is nearly flat with
+frequency, about 0.8 from 55 MHz to 90 MHz at ss_cold and 0.3 V, while its
+phase climbs from -163 deg at 40 MHz to -120 deg at 70 MHz, so a small loss
+of gain there moves the crossover into much less phase. With every block on
+its schematic the point read 52.5 deg; with the wiring capacitance of G
+taken out of the extraction 44.7 deg, and with the two dummy devices on G
+taken out 33.3 deg. The wiring couples G and OUT into VB1, VB2, iosp and
+iosn, which had no capacitor of their own, and each of them sets the current
+of a device in the local loop (MP1, MN1, the fold sources and sinks). 1 pF
+from VB1 and VB2 to their rails, added to the extracted netlist, gave
+41.6 deg, and 1 pF on all four 50.7 deg.
+
+With the four holds the global break at 0 mA read 39.6 deg and 40.5 deg, and
+Zout 5.17 Ohm. The attempts below were run with 1 pF holds, on copies of the
+tree with the extracted netlist edited to match each schematic (not kept in
+the repository), at the six points and Zout above:
+
+1. X hold XCH from 4.5 pF to 3.4 pF: 41.5 deg and 42.3 deg, but 39.8 deg at
+   G at ss_cold, 0.3 V and 1 mA.
+2. XCFP from 1 pF to 0.5 pF: 41.5 deg and 41.9 deg, and 40.1 deg at G.
+3. OUT sink from 150 uA to 200 uA: 46.7 deg and 48.6 deg, every point met,
+   Zout 5.10 Ohm. Not kept: the quiescent current, 647 uA to 668 uA at tt
+   against 700 uA, would rise by the 50 uA; it was not simulated.
+4. RZ from 2 kOhm to 2.5 kOhm: 45.2 deg and 46.3 deg, Zout 5.07 Ohm.
+5. RZ of 3 kOhm: 49.1 deg and 50.4 deg, Zout 4.96 Ohm.
+6. RZ of 3.5 kOhm, kept: 51.7 deg and 53.4 deg, Zout 4.85 Ohm, and
+   62.3 deg at G at ss_cold, 0.3 V and 1 mA.
+
+Above a few megahertz the G admittance is 1/RZ, so RZ sets the local gain
+there: the local crossover at no load, which must stay well above the
+global one, and the local gain at 2 MHz, which Zout is divided by. The cause
+of the Zout rise itself was not found: at ff_hot_low, 1.2 V and 1 mA the
+global loop gain was about 7 % lower from 0.6 MHz to 6 MHz than on the
+stage of commit f7b1e2a, with the gain from X to OUT the same.
+
+The holds were then drawn at 1 pF (XCV1, XCV2, XCIP, XCIN, MIM in the
+capacitor column beside XCZ), and in the CI run of that circuit (commit
+a8e5bd1) the wake-up at ss_cold overshot IN by 131 mV during PRE: the
+stage's bias came up late, OUT rose only to 0.18 V in the first 0.35 us of
+PRE and then ran past IN. With RZ of 3.5 kOhm the holds were sized again
+(ss_cold, 0.3 V, 1 mA at G; ff_cold, 1.2 V, 0 mA at G; wake-up overshoot at
+ss_cold): none, 48.0 deg, 44.5 deg, 0.15 mV; 0.25 pF, 64.3 deg, 49.9 deg,
+0.12 mV; 0.5 pF, 63.6 deg, 52.5 deg, 0.15 mV; 0.68 pF, wake-up 0.20 mV;
+1 pF, 62.4 deg, 54.9 deg, 131 mV. They are 0.5 pF now. Drawn and extracted,
+the six points read 51.4 deg and 53.0 deg in the global loop and 63.7 deg,
+64.4 deg, 63.8 deg and 52.3 deg at G, Zout at ff_hot_low 4.84 Ohm, and the
+wake-up overshoot 0.03 mV to 0.30 mV at the five corners (``signoff sim``).
+
+At 0 mA the loop at G with every other loop closed stays far below 45 deg
+at most points where MNSF works alone (row stability_gate, section 6.2): it
+crosses over
+at 25 MHz to 30 MHz, above a resonance near 10 MHz of the global loop with
+the local loop open, and carries its phase lag. At ss_cold and 0.3 V it read
+14.4 deg before the holds and reads 15.8 deg now.
+
 3 OTA and bias
 ==============
 
@@ -686,11 +752,31 @@ the OTA at its low rail and MNSF off, and the margin read there belonged to
 no working state. The deck now sets OUT and both sides of the break at X to
 the level as nodesets, and the point solves with OUT at IN.
 
+5.14 Loops broken with every other loop closed
+----------------------------------------------
+
+The stability bench reads the local loop at G with the global loop held
+open (section 6.2), which shows whether the local loop is stable on its own,
+not the margin of the closed buffer at G. ``stability.py closed`` brings IN
+to each level from each end of the range, 0.3 V and AVDD-0.3 V, at
+0.5 V/us in a transient of the closed buffer and holds it for 6 us, so that
+the detectors keep the state that the path leaves; the node voltages at its
+end become the nodesets of the loop deck. A run fails if the operating point
+at any load leaves the switch-line state of the arrival. The loop deck
+breaks G and the OTA's inverting input, each with every other loop closed,
+by series voltage and shunt current injection. A transient operating point
+from power-up at the level, as the stability bench takes, finds the same
+detector state as an arrival from below at ff_cold and 0.9 V. The project's
+own configuration holds the G break as row stability_gate (locked corners
+and levels, 0, 1 and 2 mA) and the specification's Zout row at the four
+crossed corners as row zout_crossed.
+
 6 Rows not met
 ==============
 
-Two rows of the specification and the track row of the project's own
-configuration stay unmet after three attempts each. Every
+The offset row of the specification and the track row of the project's own
+configuration stay unmet after three attempts each, and the project's own
+stability_gate row is unmet at 0 mA (section 6.2). Every
 figure below comes from the sign-off benches with the output stage, the pass
 device and the detectors extracted and the other blocks on their schematics,
 unless a line says otherwise.
@@ -759,21 +845,30 @@ gates steadier there. The first lowers the stage admittance at no load and
 the second adds lag to the OTA, and the global loop at ff_cold, where the
 OTA crosses over at 15 MHz, has no phase to spare for either. On the
 schematic a 1:48 G diode and a 12 pF hold on X were also tried (section
-2.14). XRZ stays at 2 kOhm and the hold at 4.5 pF, the best least margin of
-the four. The kick damping printed beside each margin was 0.13 to 0.19 at
+2.14). XRZ stayed at 2 kOhm and the hold at 4.5 pF, the best least margin
+of the four. The kick damping printed beside each margin was 0.13 to 0.19 at
 0 mA where MNSF works alone, which is less than the margins suggest.
 
 With the stage of section 2.20 and the same XRZ and hold, the least margins
-are 39.6 deg at ff_cold 0.9 V in the global loop at 0 mA, 43.2 deg at
-ss_cold 0.3 V and 44.5 deg at ss_cold 0.7 V in the local loop at 1 mA, and
-45.5 deg or more at every other point, with kick dampings of 0.13 to 0.29 at
-0 mA (CI run of commit e9a3c41; 38.6 deg at ff_cold 0.9 V in that of
-98e20d9, before the power-down ties of section 2.23). At ff_cold, 0.9 V
-lies inside the detectors' hysteresis band and the operating point has MNSF
-alone. MPSF then
-sits with its drain on OUT through XSW2O and no current, and its channel,
-from GP to OUT, with the 5 pF from X to GP, couples X to OUT around MNSF.
-tt, ss_hot and ff_hot stay at 46.0 deg or more.
+were 39.6 deg at ff_cold 0.9 V in the global loop at 0 mA, with MNSF alone
+inside the detectors' hysteresis band, and 43.2 deg at ss_cold 0.3 V and
+44.5 deg at ss_cold 0.7 V in the local loop at 1 mA (CI run of commit
+e9a3c41). With the bias-line holds and the XRZ of 3.5 kOhm of section 2.24
+the row is met: 49.1 deg or more at every point, the least at ss_cold,
+0.3 V in the local loop at 0 mA, with kick dampings of 0.17 to 0.36 at
+0 mA, 0.36 to 0.54 at 1 mA and 0.42 to 0.58 at 2 mA (``signoff sim`` of the
+stability bench at the five corners and four levels, extracted drawn
+blocks, other blocks schematic).
+
+The row reads the local loop with the global loop held open. Broken at G
+with every other loop closed (section 5.14, row stability_gate of the
+project's own configuration), the loop reads 48.5 deg or more at 1 and 2 mA
+at every point, but at 0 mA it is under 45 deg at eleven of the twenty
+points, 15.8 deg at ss_cold and 0.3 V the least, each with MNSF working
+alone (section 2.24; the same corners and levels). A
+second-order loop with a damping of 0.17 to 0.36 has 19 deg to 39 deg of
+phase margin (computed, not simulated), so the kicks at 0 mA side with the
+closed reading. No change has been tried for those points.
 
 6.3 Track error
 ---------------

@@ -50,10 +50,10 @@ array set size {
     XMPG    {pfet    0.18   4.67  1}
     XRZ     {res     1      8.75}
     XCZ     {mim     100    100}
-    XCV1    {mim     22     22}
-    XCV2    {mim     22     22}
-    XCIP    {mim     22     22}
-    XCIN    {mim     22     22}
+    XCV1    {mim     15.6   15.6}
+    XCV2    {mim     15.6   15.6}
+    XCIP    {mim     15.6   15.6}
+    XCIN    {mim     15.6   15.6}
     XK1     {pfet    0.25   1     1}
     XK1L    {nfet    2      0.42  1}
     XK2     {nfet    0.25   0.5   1}

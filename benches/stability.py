@@ -25,7 +25,8 @@ import measure  # noqa: E402
 
 DECKS = ("stability_global", "stability_local")
 
-# IN arrives at its level from each end of the range, AVDD - 0.3 V above
+# IN comes to its level from each end of the range: 0.3 V (low) and
+# AVDD - 0.3 V (high)
 ENDS = ("low", "high")
 
 # the settings of the plain deck benches, kit compatibility mode included
@@ -79,11 +80,14 @@ def last_nodes(path):
             break
         key, _, value = line.partition(":")
         head[key] = value.strip()
-    count = int(head["No. Variables"])
-    points = int(head["No. Points"])
-    start = lines.index("Variables:") + 1
-    names = [lines[start + k].split()[1] for k in range(count)]
-    values = " ".join(lines[lines.index("Values:") + 1:]).split()
+    try:
+        count = int(head["No. Variables"])
+        points = int(head["No. Points"])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        values = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (KeyError, ValueError, IndexError) as error:
+        raise measure.MeasureError(f"{path}: not an ASCII raw file ({error})") from None
     if len(values) != points * (count + 1):
         raise measure.MeasureError(f"{path}: {len(values)} values, expected {points * (count + 1)}")
     last = values[-count - 1:]
@@ -94,8 +98,9 @@ def last_nodes(path):
         match = re.fullmatch(r"v\(([^()#]+)\)", name)
         if match:
             nodes[match.group(1)] = float(value)
-    if "out" not in nodes:
-        raise measure.MeasureError(f"{path}: no node voltage of OUT")
+    for name in ("out", "s1", "s2"):
+        if name not in nodes:
+            raise measure.MeasureError(f"{path}: no node voltage of {name}")
     return nodes
 
 

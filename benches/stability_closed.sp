@@ -9,7 +9,7 @@
 * The operating point starts from the node voltages that stability_arrive.sp
 * left (nodeset.inc), so that the detectors hold the state that IN's path
 * from one end of the range leaves. The state of the switch lines at each
-* load is written out, for the figures script to compare with the arrival.
+* load is written out, for benches/measure.py to compare with the arrival.
 
 VAVDD  AVDD     0        {vdd}
 VIB    vib      0        {vdd}

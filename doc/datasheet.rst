@@ -126,7 +126,7 @@ ff_hot   ff       1.98 V  1.95 V  85 C         low
 The crossed corners sf_cold and fs_cold (1.62 V, -40 C), ff_hot_low (ff,
 1.62 V, 85 C, passives high) and ss_cold_fast_passives (ss, 1.62 V, -40 C,
 passives low) hold the main function and the hand-off in a configuration of
-their own.
+their own, and the output impedance in the project's own configuration.
 
 4 Electrical characteristics
 ============================
@@ -142,27 +142,39 @@ by ``scripts/datasheet.py`` from the spec/values.csv of a sign-off run.
 
 The crossed corners were run in the same CI run
 (``signoff run signoff/olibuf_crossed.toml``, extracted drawn blocks, other
-blocks schematic). The worst track error was 1.72 mV (ff_hot_low) against
-8 mV, and the least hand-off margin 9.7 mV (ss_cold_fast_passives).
+blocks schematic). The worst track error was 1.71 mV (ff_hot_low) against
+8 mV, and the least hand-off margin 9.6 mV (ss_cold_fast_passives).
 
 The project's own configuration (``signoff run signoff/olibuf_own.toml``)
-holds a track row that the function bench cannot see: IN moves in 40 mV
-levels of 1.1 us over the whole range and back and on 50 mV/us ramps across
-the hand-off, and the figure is the largest magnitude of OUT-IN after the
-first 0.4 us of each level and over each ramp. It runs at the five corners
-of section 3 and at the four crossed corners. The table gives its figures in
-the same CI run (extracted drawn blocks, other blocks schematic).
+holds three rows of its own. The track row sees what the function bench
+cannot: IN moves in 40 mV levels of 1.1 us over the whole range and back and
+on 50 mV/us ramps across the hand-off, and the figure is the largest
+magnitude of OUT-IN after the first 0.4 us of each level and over each
+ramp, at the five corners of section 3 and the four crossed corners. The
+stability row at G breaks the loop at the gate of MPCS with every other
+loop closed, after IN has come to its level from each end of the range, at
+the corners and levels of the specification's stability row. The Zout row
+is the specification's output impedance at the four crossed corners. The
+table gives their figures in the same CI run (extracted drawn blocks, other
+blocks schematic).
 
-===============================  ==================================  =====  =============  ======================  ======
-Parameter                        Conditions                          Limit  Typical (tt)   Worst (corner, load)    Status
-===============================  ==================================  =====  =============  ======================  ======
-Track error across the hand-off  0, 1 and 2 mA, 50 pF, nine corners  8 mV   5.6 to 6.6 mV  8.88 mV (ff_hot, 0 mA)  missed
-===============================  ==================================  =====  =============  ======================  ======
+===============================  =======================================  ======  =============  ===========================  ======
+Parameter                        Conditions                               Limit   Typical (tt)   Worst (corner, point)        Status
+===============================  =======================================  ======  =============  ===========================  ======
+Track error across the hand-off  0, 1 and 2 mA, 50 pF, nine corners       8 mV    4.3 to 5.2 mV  8.43 mV (ff_hot, 0 mA)       missed
+Phase margin at G                every other loop closed; 0, 1 and 2 mA,  45 deg  24.1 to        15.8 deg (ss_cold, 0.3 V,    missed
+                                 50 pF; OUT 0.3, 0.7, 0.9, 1.3 V                  50.7 deg       0 mA)
+Output impedance at 2 MHz        1 mA sourced, 50 pF; OUT 0.5, 0.9,       5 ohm                  4.84 ohm (ff_hot_low,        met
+                                 1.2 V; the four crossed corners                                 1.2 V)
+===============================  =======================================  ======  =============  ===========================  ======
 
-It is missed at ff_hot where IN falls across the hand-off: at 0 mA in 40 mV
-levels (8.88 mV) and on the ramp (8.19 mV), and at 1 mA in 40 mV levels
-(8.32 mV). It is met at the other 25 points, with 3.2 mV to 7.4 mV at the
-crossed corners (section 9.3).
+The track row is missed at ff_hot where IN falls across the hand-off in
+40 mV levels, at 0 mA (8.43 mV) and 1 mA (8.13 mV). It is met at the other
+25 points, with 2.7 mV to 7.1 mV at the crossed corners (section 9.3). The
+row at G is missed at no load, at eleven of its twenty points (section
+9.2), and is 48.5 deg or more at 1 and 2 mA. At ss_cold_fast_passives and
+0.9 V the operating point of the Zout run came from ngspice's transient
+fallback, which signoff notes; it read 1.20 ohm, between its neighbours.
 
 The drawn configuration (``signoff run signoff/olibuf_drawn.toml``) holds
 one row on each drawn block alone. In the same CI run its figures equal
@@ -210,14 +222,14 @@ it is taken out of CLOSE_CYCLES.
 
 The wake-up testbench wakes the buffer up twice: first from the operating
 point with PD high, then after the buffer has run and PD has been high for
-1 us. At tt (``make datasheet`` at commit 922e9c7, extracted drawn blocks,
+1 us. At tt (``make datasheet`` at commit ccdd406, extracted drawn blocks,
 other blocks schematic) the two wake-ups agreed to 0.03 ns and 0.001 mV
 (figure 5.4): PRE rose 0.952 us and fell 1.494 us after PD fell, OUT stood
-26.4 mV below IN at the end of PRE, and OUT settled within 2 mV of its
+26.8 mV below IN at the end of PRE, and OUT settled within 2 mV of its
 final value 1.57 us after PD fell. The replica error is larger than the
 8 mV that the architecture aims at (the design notes, section 2.7), but the
-loop removes it during CLOSE with 0.02 mV of overshoot. During PRE OUT rose
-without falling back by more than 9.0 mV, and passed 1.17 V 0.41 us after
+loop removes it during CLOSE with 0.03 mV of overshoot. During PRE OUT rose
+without falling back by more than 0.8 mV, and passed 1.17 V 0.43 us after
 PRE rose.
 
 6.2 Power-down
@@ -271,16 +283,15 @@ of section 4 (``signoff run signoff/olibuf_drawn.toml``).
 ================  ============  ==========================================
 Block             Area          Contents
 ================  ============  ==========================================
-olibuf_outstage   53,174 um2    MND, MPD, MNSF, MPSF, MN1, MP1, folds, G
-                                network, SW1, SW2 and their drivers, OUT
-                                sink
+olibuf_outstage   53,615 um2    MND, MPD, MNSF, MPSF, MN1, MP1, folds, G
+                                network, bias-line holds, SW1, SW2 and
+                                their drivers, OUT sink
 olibuf_pass       694 um2       MPCS
 olibuf_r2rdet     90,402 um2    both detectors, replicas and interlock
 ================  ============  ==========================================
 
 The follower pairs MNSF and MND, and MPSF and MPD, are drawn common-centroid.
-The pictures below are made by ``make layout-png`` at commit 922e9c7, and the
-layout script has not changed since.
+The pictures below are made by ``make layout-png`` at commit ccdd406.
 
 .. figure:: layout_olibuf_outstage.png
    :alt: Layout of olibuf_outstage
@@ -318,15 +329,15 @@ the peak deviations of the CI run of section 4 at tt.
 ==========  ===========  =================  =======
 OUT         Model        Transistors        Error
 ==========  ===========  =================  =======
-0.5 V       17.86 mV     16.11 mV           10.9 %
-0.9 V       18.98 mV     19.74 mV           3.8 %
-1.2 V       20.11 mV     21.40 mV           6.1 %
+0.5 V       12.95 mV     11.69 mV           10.8 %
+0.9 V       14.29 mV     14.72 mV           2.9 %
+1.2 V       15.51 mV     16.14 mV           3.9 %
 ==========  ===========  =================  =======
 
-The agreement row holds at tt, where the worst error is 10.9% against 15%.
-At the other corners of the same run the worst error was 20.8% at ss_cold,
-9.8% at ss_hot, 24.2% at ff_cold and 8.2% at ff_hot, each at 0.5 V but
-at ss_hot (1.2 V). The design notes (section 8.6) give the cause of the
+The agreement row holds at tt, where the worst error is 10.8% against 15%.
+At the other corners of the same run the worst error was 13.6% at ss_cold,
+6.2% at ss_hot, 16.7% at ff_cold and 7.7% at ff_hot, each at 0.5 V but at
+ff_cold (0.9 V). The design notes (section 8.6) give the cause of the
 largest error at tt.
 
 The model then predicts the error of a SAR converter that loads OUT for
@@ -351,18 +362,18 @@ aggressor terms are the peaks of each term alone.
 Corner     Kick term   AVDD term     Offset mean,    Noise      Peak error
                                      sigma
 =========  ==========  ============  ==============  =========  ===========
-tt         17.0 mV     16.5 mV       0.43, 0.99 mV   35 uVrms   32.1 mV
-ss_cold    16.8 mV     12.9 mV       0.45, 1.04 mV   32 uVrms   28.5 mV
-ss_hot     17.0 mV     19.1 mV       0.32, 1.03 mV   42 uVrms   34.3 mV
-ff_cold    16.9 mV     15.1 mV       0.44, 0.97 mV   28 uVrms   31.5 mV
-ff_hot     17.2 mV     18.3 mV       0.37, 1.00 mV   40 uVrms   32.8 mV
+tt         16.3 mV     12.2 mV       0.43, 0.99 mV   35 uVrms   29.3 mV
+ss_cold    16.1 mV     16.1 mV       0.45, 1.04 mV   32 uVrms   29.7 mV
+ss_hot     16.5 mV     13.3 mV       0.32, 1.03 mV   42 uVrms   30.0 mV
+ff_cold    16.0 mV     16.9 mV       0.44, 0.97 mV   28 uVrms   31.5 mV
+ff_hot     16.6 mV     12.1 mV       0.37, 1.00 mV   40 uVrms   28.5 mV
 =========  ==========  ============  ==============  =========  ===========
 
 The kick train and the aggressor were also run for 10 us on the transistors
-at tt (``make kick-train`` at commit 922e9c7, extracted drawn blocks, other
+at tt (``make kick-train`` at commit ccdd406, extracted drawn blocks, other
 blocks schematic), beside the model's prediction of the same span without
-offset and noise. The peak error was 28.5 mV from the model and 28.1 mV from
-the transistors, and the two waveforms differed by 2.2 mV at most
+offset and noise. The peak error was 25.5 mV from the model and 25.1 mV from
+the transistors, and the two waveforms differed by 1.5 mV at most
 (figure 5.7). The offset in the model leaves out process variation and the
 hand-off transients that set the offset row (section 9.1).
 
@@ -374,62 +385,68 @@ hand-off transients that set the offset row (section 9.1).
 
 The offset row is not met. Its figure is the largest magnitude of OUT-IN over a
 staircase of 33 levels from 0.3 V to AVDD-0.3 V at 2 mA, 3 sigma of 30
-mismatch samples. In the CI run of section 4 it was 7.19 mV at tt, 6.77 mV
-at ss_hot, 7.10 mV at ff_cold, 9.18 mV at ff_hot and 28.0 mV at ss_cold
+mismatch samples. In the CI run of section 4 it was 6.16 mV at tt, 6.66 mV
+at ss_hot, 6.99 mV at ff_cold, 9.85 mV at ff_hot and 35.7 mV at ss_cold
 against 8 mV (extracted drawn blocks, other blocks schematic). The ss_cold
-figure comes from one sample, which reads 43.6 mV at IN 0.75 V on the
-falling staircase, while the other 29 read 9.3 mV or less. That sample was
-not traced. In the cold outliers traced before, a level of the staircase
-took IN past the reach of the follower in use before the hand-off had
-ended, so that OUT clipped until the other follower took over. The design
-notes (sections 2.22 and 6.1) give the cause and the attempts.
+figure comes from four samples, which read 52.8 mV and 19.3 mV at IN 0.75 V
+and 18.4 mV and 11.9 mV at IN 0.81 V on the falling staircase, while the
+other 26 read 7.7 mV or less. These samples were not traced. In the cold
+outliers traced before, a level of the staircase took IN past the reach of
+the follower in use before the hand-off had ended, so that OUT clipped
+until the other follower took over. The design notes (sections 2.22 and
+6.1) give the cause and the attempts.
 
 9.2 Stability
 -------------
 
-The stability row is not met. At each level and load it takes the lesser
+The stability row is met. At each level and load it takes the lesser
 margin of two breaks: the global loop broken at INN with the local loop
 closed, and the local loop broken at G with the global loop held open at AC,
 INN following OUT through a 1 ohm and 1 uF hold (a pole at 160 kHz). In the
-same CI run the least margin was 39.6 deg at ff_cold and OUT 0.9 V, in the
-global loop at 0 mA with MNSF alone inside the detectors' hysteresis band,
-against 45 deg, with 43.2 deg at ss_cold and 0.3 V and 44.5 deg at ss_cold
-and 0.7 V in the local loop at 1 mA. Every loop passes through G, so the
-local break, with the global loop held open, does not give the margin of the
-closed buffer there. With the global loop closed the margin at G is lower,
-as the damping of 0.13 to 0.29 at 0 mA shows. The same run reads that
-damping from a 0.1 pC kick into OUT at each level and corner. It was 0.29 to
-0.46 at 1 mA and 0.32 to 0.53 at 2 mA, and a second-order loop with a
-damping of 0.13 to 0.29 has 15 deg to 32 deg of phase margin. The design
-notes (section 6.2) give the attempts.
+same CI run the least margin was 49.1 deg at ss_cold and OUT 0.3 V, in the
+local loop at 0 mA, and the least global margin 51.4 deg at ff_cold and
+0.9 V at 0 mA, with MNSF alone inside the detectors' hysteresis band.
 
-Above the global crossover the magnitude of Zout rises to a peak of 48 ohm
-to 114 ohm between 25 MHz and 89 MHz, where the stage resonates with the
-load, and the supply rejection falls to 1.8 dB to 9.8 dB between 28 MHz and
-89 MHz, in the fifteen ac runs of ``make datasheet`` at commit 922e9c7
-(extracted drawn blocks, other blocks schematic). The highest peak and the
-lowest rejection are at ss_cold and OUT 0.5 V, where MNSF works alone.
-Before the switches were moved to the follower drains the same runs read
-42 ohm to 89 ohm and 5.6 dB to 11.3 dB. Above the peak Zout falls to the
-3.0 ohm of the load capacitance at 1 GHz.
+Every loop passes through G, so the local break with the global loop held
+open shows whether the local loop is stable on its own, but not the margin
+of the closed buffer there. The project's own configuration breaks G with
+every other loop closed, after IN has come to its level from each end of
+the range (section 4). That margin is 48.5 deg or more at 1 and 2 mA at
+every point, but at no load it is under 45 deg at eleven of the twenty
+points, where MNSF works alone: 15.8 deg at ss_cold and 0.3 V, 17.3 deg at
+ss_cold and 0.7 V, 18.5 deg at ff_cold and 0.7 V, and 20.4 deg to 29.7 deg
+at the others. The damping read from a 0.1 pC kick into OUT in the same run
+sides with that reading: 0.17 to 0.36 at 0 mA, 0.36 to 0.54 at 1 mA and
+0.42 to 0.58 at 2 mA, and a second-order loop with a damping of 0.17 to
+0.36 has 19 deg to 39 deg of phase margin (computed, not simulated). The
+buffer at no load rings after a kick, and each ring dies out. The design
+notes (sections 2.24 and 6.2) give the cause and the attempts.
+
+Above the global crossover the magnitude of Zout rises to a peak of 34 ohm
+to 73 ohm between 25 MHz and 50 MHz, where the stage resonates with the
+load, and the supply rejection falls to 1.0 dB to 11.5 dB between 25 MHz and
+126 MHz, in the fifteen ac runs of ``make datasheet`` at commit ccdd406
+(extracted drawn blocks, other blocks schematic). The highest peak is at
+ff_hot and OUT 0.5 V and the lowest rejection at ss_cold and OUT 0.5 V,
+where MNSF works alone. Above the peak Zout falls to the 3.1 ohm of the
+load capacitance at 1 GHz.
 
 9.3 Track error across the hand-off
 -----------------------------------
 
 The track error fails at ff_hot when IN falls across the hand-off in small
-steps, at 0 and 1 mA, or on a slow ramp, at 0 mA. The project's track bench
-moves IN in 40 mV levels of 1.1 us over the whole range and back, and on
-50 mV/us ramps across the hand-off, and reads the largest magnitude of
-OUT-IN after the first 0.4 us of each level and over each ramp. In the CI
-run of section 4 it read 8.88 mV at ff_hot and 0 mA and 8.32 mV at ff_hot
-and 1 mA on the levels down through 0.615 V, where MNSF takes over from
-MPSF, and 8.19 mV at ff_hot and 0 mA on the falling ramp, against 8 mV, and
-7.8 mV or less at every other corner and load (``signoff run
-signoff/olibuf_own.toml``, extracted drawn blocks, other blocks schematic).
-The figure moves with the simulation step: with the step halved, on the
-circuit before its power-down ties, it read 9.27 mV at ff_hot and 0 mA
-(design notes, section 5.12). The design notes (sections 2.20 and 6.3) give
-the cause and the three attempts.
+steps, at 0 and 1 mA. The project's track bench moves IN in 40 mV levels of
+1.1 us over the whole range and back, and on 50 mV/us ramps across the
+hand-off, and reads the largest magnitude of OUT-IN after the first 0.4 us
+of each level and over each ramp. In the CI run of section 4 it read
+8.43 mV at ff_hot and 0 mA and 8.13 mV at ff_hot and 1 mA on the levels
+down through 0.615 V, where MNSF takes over from MPSF, against 8 mV, 7.94 mV
+at ff_hot and 0 mA on the falling ramp, and 7.43 mV or less at every other
+corner and load (``signoff run signoff/olibuf_own.toml``, extracted drawn
+blocks, other blocks schematic). The figure moves with the simulation step:
+with the step halved, on the circuit before its power-down ties, it read
+9.27 mV at ff_hot and 0 mA (design notes, section 5.12). The design notes
+(sections 2.20 and 6.3) give the cause and the three attempts.
 
 9.4 Drawn configuration
 -----------------------

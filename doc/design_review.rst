@@ -13,7 +13,8 @@ R-1 to R-4 come from a second reading of the plan; they are listed with the
 result of the shortest simulation that shows them. The findings DR-11 to
 DR-25 come from the measurement of the first circuit and from a reading of
 the revised plan, DR-27 and DR-28 from the measurement of the built buffer, and
-section 4 gives their status on the reworked circuit.
+section 4 gives their status on the reworked circuit. DR-29 comes from the
+loop broken at G with every other loop closed on the drawn stage.
 
 2 Findings of the first review
 ==============================
@@ -103,7 +104,7 @@ The first review produced ten findings, six of them high.
      - medium
      - Replica error held to 8 mV or less with OUT below X.
      - wakeup prints the error at the end of PRE beside settle_us and
-       overshoot_mv: -7 mV at ss_cold to -60 mV at ff_hot, OUT below X,
+       overshoot_mv: -8.6 mV at ss_cold to -61 mV at ff_hot, OUT below X,
        still open (DR-16). ``make mismatch`` records 10 samples at ss_cold
        and tt.
    * - DR-10
@@ -133,9 +134,10 @@ simulation that was run for each.
        is slower than the global loop and 45 deg cannot be held.
      - high
      - A standing OUT sink of 150 uA in every on state. At 0 mA the local
-       margin is 48.4 deg or more at every corner, and the global margin
-       52.3 deg or more at every point but ff_cold 0.9 V (38.6 deg, MNSF
-       alone inside the detectors' hysteresis band). Open at that point.
+       margin with the global loop held open is 49.1 deg or more and the
+       global margin 51.4 deg or more at every point. Broken at G with every
+       other loop closed, the margin at 0 mA is 15.8 deg to 29.7 deg at
+       eleven of twenty points, so the finding stays open.
      - stability at 0 mA at every vout and corner; ``make kicks``.
    * - R-2
      - sf, -40 C, 1.62 V, 2 mA. A PMOS threshold fast against a slow NMOS
@@ -151,8 +153,8 @@ simulation that was run for each.
        alone reads the wrong gain, and the shared loop may miss 45 deg.
      - high
      - The local loop is broken at the gate of MPCS, which both followers
-       share. At ss_cold the local margin at 2 mA is 45.7 deg or more, and
-       at 1 mA it is 43.2 deg, which keeps the stability row open.
+       share. At ss_cold the local margin at 2 mA is 63.0 deg or more, and
+       at 1 mA 57.5 deg or more.
      - stability breaks the local loop at the gate of MPCS.
    * - R-4
      - ff_hot, 1.98 V, PD high. Clamps of GN to AVSS and GP to AVDD
@@ -187,12 +189,12 @@ simulated from their extracted layout.
      - ss_cold, 1.62 V, 0 and 2 mA. The followers' reaches do not overlap (-21 mV), because the stack needs 1.647 V.
      - high
      - Followers in weak inversion near 0.1 uA/um, gate drivers with 0.1 V of headroom, and thresholds from reach replicas.
-     - handoff at every locked corner and crossed corner prints both reaches at 0 and 2 mA. The overlap at ss_cold is 0.938 V to 1.012 V at 0 mA, and the least margin is 6.7 mV at ss_cold and 9.5 mV at ss_cold_fast_passives. Closed.
+     - handoff at every locked corner and crossed corner prints both reaches at 0 and 2 mA. The overlap at ss_cold is 0.938 V to 1.012 V at 0 mA, and the least margin is 6.45 mV at ss_cold and 9.6 mV at ss_cold_fast_passives. Closed.
    * - DR-12
      - tt, 1.3 V, 0 mA. The global loop limit-cycles, because the stage pole at no load sits on the global crossover.
      - high
      - A standing OUT sink of 150 uA, the G network RZ and CZ, and an OTA crossover of 8 MHz to 15 MHz.
-     - stability at 0, 1 and 2 mA with a closed-loop kick at each point. The global margin at 0 mA is 52.3 deg or more at every point but ff_cold 0.9 V (38.6 deg), and the kick damping at 0 mA is 0.12 or more. The least margin of the row is 38.6 deg, so the row stays open.
+     - stability at 0, 1 and 2 mA with a closed-loop kick at each point. The global margin at 0 mA is 51.4 deg or more at every point, the kick damping at 0 mA 0.17 or more, and the least margin of the row 49.1 deg, so the row is met. Broken at G with every other loop closed the loop stays under 45 deg at 0 mA (DR-29).
    * - DR-13
      - tt, 1.3 V, 1 mA. A hold capacitor on GP fed through a 10 uA diode puts a 9 MHz to 11 MHz pole into the global path.
      - high
@@ -212,7 +214,7 @@ simulated from their extracted layout.
      - wakeup at tt: OUT falls to 0.19 V during PRE, and the replica error at the end of PRE is 14 mV to 42 mV.
      - high
      - The OTA's bias node drives short mirror gates, the detectors' feeds are 5 uA, and the bias phase is 20 clock cycles.
-     - wakeup settles in 1.55 us to 1.59 us with at most 1.4 mV of overshoot at every corner (rows met). The replica error at the end of PRE is -7 mV at ss_cold and -26 mV to -60 mV at the other corners, OUT below X, against the 8 mV target, because MPSF at L = 0.15 um sees a larger drain voltage than MPD. Open for the replica error.
+     - wakeup settles in 1.55 us to 1.59 us with at most 0.30 mV of overshoot at every corner (rows met). The replica error at the end of PRE is -8.6 mV at ss_cold and -26 mV to -61 mV at the other corners, OUT below X, against the 8 mV target, because MPSF at L = 0.15 um sees a larger drain voltage than MPD. Open for the replica error.
    * - DR-17
      - function: the figure averages OUT-IN over 200 ns and hides a ring.
      - medium
@@ -232,17 +234,17 @@ simulated from their extracted layout.
      - The detectors are differential pairs, not the specification's current-starved inverter-threshold detectors.
      - medium
      - The differential form is kept. Inverter detectors with replica-derived trip points gave hand-off margins of -31 mV at ss_cold and -95 mV at sf_cold at 0 mA, because an inverter's trip point follows the NMOS and PMOS thresholds against each other and not the followers' reaches.
-     - handoff at every locked and crossed corner: 6.7 mV or more. Closed with the recorded case.
+     - handoff at every locked and crossed corner: 6.45 mV or more. Closed with the recorded case.
    * - DR-21
      - ss_hot, 1.2 V, 1 mA: Zout of 5.4 ohm with a crossover of 8 MHz.
      - high
      - The stage admittance and the OTA crossover were raised together (section 2 of the design notes).
-     - zout_2mhz at every corner and level: 4.92 ohm at ss_hot, 1.2 V, the worst. Closed.
+     - zout_2mhz at every corner and level: 4.63 ohm at ss_hot, 1.2 V, the worst, and 4.84 ohm at ff_hot_low, 1.2 V, at the crossed corners. Closed.
    * - DR-22
      - 2 mA: without a hold capacitor the follower gate pole at 41 MHz to 61 MHz lies under the local crossover.
      - high
      - A 5 pF capacitor across each bias diode holds the gates up to the local crossover.
-     - stability, local loop at 2 mA: 45.7 deg or more at every corner. Closed.
+     - stability, local loop at 2 mA: 61.6 deg or more at every corner. Closed.
    * - DR-23
      - ss_hot, 0.5 V, 0 mA: meeting the light-load relation with the OUT sink alone would take the quiescent current to about 900 uA.
      - medium
@@ -252,7 +254,7 @@ simulated from their extracted layout.
      - ss_cold: the overlap of 51 mV at real drain voltages and loads does not hold two detectors with 20 mV of hysteresis and a both-on gap.
      - high
      - Detector pairs of 40 um2, an interlock that keeps the followers from being off together, and tails placed for the narrow corners.
-     - handoff at every locked and crossed corner: 6.7 mV or more; ``make mismatch`` records the hand-off at sf_cold and fs_cold with 10 samples. The replicas are single fingers of 3.75 um2 and 8.75 um2, the band between the thresholds has both followers on, and the hysteresis seen on the buffer is 27 mV at ss_cold, part of it the detectors' lag on the bench's ramp. Open for these three points.
+     - handoff at every locked and crossed corner: 6.45 mV or more; ``make mismatch`` records the hand-off at sf_cold and fs_cold with 10 samples. The replicas are single fingers of 3.75 um2 and 8.75 um2, the band between the thresholds has both followers on, and the hysteresis seen on the buffer is 27 mV at ss_cold, part of it the detectors' lag on the bench's ramp. Open for these three points.
    * - DR-25
      - psrr_1mhz of 21 dB to 24 dB, which follows f/f_c with a PMOS second stage on AVDD.
      - high
@@ -262,9 +264,14 @@ simulated from their extracted layout.
      - 40 mV steps or 50 mV/us ramps across the hand-off, 0 and 1 mA: OUT off IN by up to 322 mV.
      - high
      - Followers switched at their drains, gates ramped.
-     - track, nine corners: 8.88 mV (ff_hot). Open.
+     - track, nine corners: 8.43 mV (ff_hot). Open.
    * - DR-28
      - Wake-up after a run: 311 mV overshoot at ss_cold; X, INN and OTA nodes floated in power-down.
      - high
      - X and INN tied to OUT; OTA nodes and G2O clamped.
-     - wakeup, two wake-ups: 0.74 mV worst. Closed.
+     - wakeup, two wake-ups: 0.30 mV worst. Closed.
+   * - DR-29
+     - ss_cold, 0.3 V, 1 mA, drawn: 32.7 deg at G, every other loop closed; wiring couples G into unheld bias lines.
+     - high
+     - 0.5 pF bias-line holds; RZ 3.5 kOhm.
+     - stability_gate: 48.5 deg or more at 1 and 2 mA; open at 0 mA.

@@ -815,6 +815,18 @@ not by the input pair.
 The power-down ties of section 2.23 are no attempt at this row, but change
 its samples: 28.0 mV at ss_cold (one sample), 9.18 mV at ff_hot, 7.19 mV at
 tt, 6.77 mV at ss_hot and 7.10 mV at ff_cold (CI run of commit e9a3c41).
+Nor are the bias-line holds and RZ of section 2.24. With them the row reads
+35.7 mV at ss_cold, from four samples on the falling staircase (52.8 mV and
+19.3 mV at IN 0.75 V, 18.4 mV and 11.9 mV at IN 0.81 V; the other 26 read
+7.7 mV or less), 9.85 mV at ff_hot, 6.16 mV at tt, 6.66 mV at ss_hot and
+6.99 mV at ff_cold (CI run of commit ccdd406). The holds are devices added
+to the circuit, so the draws differ from those before; on the same draws,
+with RZ at 2 kOhm, ss_cold read 92.9 mV, one sample 154.8 mV and the same
+three others 12.7 mV to 19.6 mV (``signoff sim`` on a copy of the tree with
+the extracted netlist edited). With 1 pF holds (commit a8e5bd1) the same
+draws read 20.8 mV in all, the largest samples 25.7 mV and 19.1 mV
+(``signoff sim``): which samples pass a reach during a hand-off moves with
+any change to the stage's dynamics.
 
 6.2 Stability
 -------------
@@ -897,6 +909,11 @@ read 26.7 mV to 322 mV (extracted) and 22.8 mV to 61.6 mV (schematic).
    8.32 mV in that of e9a3c41, with the power-down ties of section 2.23).
    The offset row at ss_cold on the schematics fell to 13.4 mV against
    110.5 mV with the RC links.
+
+With the bias-line holds and RZ of section 2.24, which are no attempt at
+this row, it reads 8.43 mV at ff_hot and 0 mA and 8.13 mV at ff_hot and
+1 mA on the same staircase, 7.94 mV on the falling ramp at ff_hot and 0 mA,
+and 7.43 mV or less at the other 25 points (CI run of commit ccdd406).
 
 The third attempt is the circuit kept, the best least figure of the three
 that also keeps the other rows. The error left at ff_hot comes on the way

@@ -590,17 +590,23 @@ def poles(freq, gain, *frequencies):
     return amp
 
 
+def write_injections(prefix, name, amp, freq):
+    """The voltage and current injection runs of one break, as the loop
+    decks write them, to PREFIX_v_<load>.dat and PREFIX_i_<load>.dat."""
+    vx, vy, iy = injections(freq, amp)
+    voltages = {"frequency": freq}
+    currents = {"frequency": freq}
+    for part, value, columns in (("vx", vx, voltages), ("vy", vy, voltages), ("iy", iy, currents)):
+        columns[f"{name}_{part}_re"] = value.real
+        columns[f"{name}_{part}_im"] = value.imag
+    write_table(prefix("v"), voltages)
+    write_table(prefix("i"), currents)
+
+
 def write_stability(folder, local_amps, global_amps, freq):
     for load, local, global_ in zip(measure.LOADS, local_amps, global_amps):
         for name, amp in (("local", local), ("global", global_)):
-            vx, vy, iy = injections(freq, amp)
-            voltages = {"frequency": freq}
-            currents = {"frequency": freq}
-            for part, value, columns in (("vx", vx, voltages), ("vy", vy, voltages), ("iy", iy, currents)):
-                columns[f"{name}_{part}_re"] = value.real
-                columns[f"{name}_{part}_im"] = value.imag
-            write_table(folder / f"stability_{name}_v_{load}.dat", voltages)
-            write_table(folder / f"stability_{name}_i_{load}.dat", currents)
+            write_injections(lambda kind: folder / f"stability_{name}_{kind}_{load}.dat", name, amp, freq)
         t, v = kick_wave(0.4)
         write_table(folder / f"kick_{load}.dat", {"time": t, "v(out)": v})
 
@@ -652,14 +658,7 @@ def write_closed(folder, ends, gate_amps, global_amps, freq, states=None):
                 handle.write(f"avdd v(OUT) v(IN) v(s1) v(s2)\n1.8 0.9001 0.9 0 {s2}\n")
         for load, gate, global_ in zip(measure.LOADS, gate_amps[end], global_amps[end]):
             for name, amp in (("gate", gate), ("global", global_)):
-                vx, vy, iy = injections(freq, amp)
-                voltages = {"frequency": freq}
-                currents = {"frequency": freq}
-                for part, value, columns in (("vx", vx, voltages), ("vy", vy, voltages), ("iy", iy, currents)):
-                    columns[f"{name}_{part}_re"] = value.real
-                    columns[f"{name}_{part}_im"] = value.imag
-                write_table(sub / f"closed_{name}_v_{load}.dat", voltages)
-                write_table(sub / f"closed_{name}_i_{load}.dat", currents)
+                write_injections(lambda kind: sub / f"closed_{name}_{kind}_{load}.dat", name, amp, freq)
 
 
 def test_closed_breaks_take_the_least_margin_of_each_break_over_both_ends(tmp_path, capsys):

@@ -35,7 +35,7 @@ The signal runs from IN through the OTA and the output stage to OUT.
 
 The figures below come from the sign-off runs of `make test` (`signoff run`
 on signoff/olibuf.toml, signoff/olibuf_crossed.toml, signoff/olibuf_drawn.toml
-and signoff/olibuf_own.toml) in the CI run of 2026-12-22 at commit e9a3c41,
+and signoff/olibuf_own.toml) in the CI run of 2026-12-22 at commit ccdd406,
 at every corner of the locked limits, with 30 mismatch samples for offset.
 In every run the output stage, the pass device and the detectors are
 simulated from the extraction of their layout ("extracted" below), and the
@@ -47,60 +47,67 @@ verdicts were SIGNOFF OPEN for olibuf, olibuf_drawn and olibuf_own and
 SIGNOFF PASS for olibuf_crossed, with every failed item on signoff/pending,
 which gives the reason for each. The four planted faults (two in circuits,
 one in the layout, one in the sequencer) were each caught. The whole of
-.ci/run, in a fresh clone with an empty HOME, took 27.7 minutes on 8 cores
-and 176 CPU-minutes.
+.ci/run, in a fresh clone with an empty HOME, took 11.7 minutes on 8 cores
+and 69 CPU-minutes.
 
 | Row | Limit | Typical (tt) | Worst (corner) | Netlist | Status |
 |---|---|---|---|---|---|
 | function_tt, track error | 8 mV | 0.54 mV | | extracted | met |
 | function, track error | 8 mV | 0.54 mV | 1.73 mV (ff_hot) | extracted | met |
-| function_crossed | 8 mV | | 1.72 mV (ff_hot_low) | extracted | met |
-| track across the hand-off (own configuration) | 8 mV | 5.6 to 6.6 mV | 8.88 mV (ff_hot, 0 mA) | extracted | pending |
-| zout_2mhz at 1 mA | 5 ohm | 1.80 to 2.65 ohm | 4.92 ohm (ss_hot, 1.2 V) | extracted | met |
-| load_step | 60 mV | 16.1 to 21.4 mV | 31.3 mV (ss_hot, 1.2 V) | extracted | met |
-| psrr_1mhz | 26 dB | 43.5 to 49.9 dB | 36.6 dB (ss_hot, 1.2 V) | extracted | met |
-| offset, 3 sigma of 30 | 8 mV | 7.19 mV | 28.0 mV (ss_cold) | extracted | pending |
+| function_crossed | 8 mV | | 1.71 mV (ff_hot_low) | extracted | met |
+| track across the hand-off (own configuration) | 8 mV | 4.3 to 5.2 mV | 8.43 mV (ff_hot, 0 mA) | extracted | pending |
+| zout_2mhz at 1 mA | 5 ohm | 1.73 to 2.59 ohm | 4.63 ohm (ss_hot, 1.2 V) | extracted | met |
+| zout at the crossed corners (own configuration) | 5 ohm | | 4.84 ohm (ff_hot_low, 1.2 V) | extracted | met |
+| load_step | 60 mV | 11.7 to 16.1 mV | 23.8 mV (ss_hot, 1.2 V) | extracted | met |
+| psrr_1mhz | 26 dB | 43.5 to 50.0 dB | 36.6 dB (ss_hot, 1.2 V) | extracted | met |
+| offset, 3 sigma of 30 | 8 mV | 6.16 mV | 35.7 mV (ss_cold) | extracted | pending |
 | wakeup_settle, worse of two wake-ups | 2 us | 1.57 us | 1.59 us (ss_hot) | extracted | met |
-| wakeup_overshoot, worse of two wake-ups | 20 mV | 0.02 mV | 0.74 mV (ff_hot) | extracted | met |
+| wakeup_overshoot, worse of two wake-ups | 20 mV | 0.03 mV | 0.30 mV (ff_hot) | extracted | met |
 | iq | 700 uA | 647 to 668 uA | | extracted | met |
 | ipd | 1 uA | | 0.13 uA (ff_hot) | extracted | met |
-| handoff margin | 0 mV | 63.7 mV | 6.7 mV (ss_cold) | extracted | met |
-| handoff_crossed margin | 0 mV | | 9.7 mV (ss_cold_fast_passives) | extracted | met |
-| stability, least of the global and local breaks | 45 deg | 46.0 to 56.6 deg | 39.6 deg (ff_cold, 0.9 V) | extracted | pending |
+| handoff margin | 0 mV | 63.6 mV | 6.45 mV (ss_cold) | extracted | met |
+| handoff_crossed margin | 0 mV | | 9.6 mV (ss_cold_fast_passives) | extracted | met |
+| stability, least of the global break and the local break with the global loop held open | 45 deg | 53.4 to 59.4 deg | 49.1 deg (ss_cold, 0.3 V) | extracted | met |
+| stability at G with every other loop closed (own configuration) | 45 deg | 24.1 to 50.7 deg | 15.8 deg (ss_cold, 0.3 V, 0 mA) | extracted | pending |
 | psrr_10khz (stretch) | 50 dB | 82.2 to 89.9 dB | 73.5 dB (ss_hot, 1.2 V) | extracted | met |
 | noise (stretch) | 60 uVrms | 33.7 to 46.4 uVrms | 50.7 uVrms (ff_hot, 0.5 V) | extracted | met |
-| model_agreement, load-step peak | 15 % | 10.9 % | | model against extracted | met |
-| model_kick_error (stretch) | none | 32.1 mV | 34.3 mV (ss_hot) | model | printed |
+| model_agreement, load-step peak | 15 % | 10.8 % | | model against extracted | met |
+| model_kick_error (stretch) | none | 29.3 mV | 31.5 mV (ff_cold) | model | printed |
 | logic_bench, failures | 0 | 0 | | RTL | met |
 | logic_reset, unknown outputs | 0 | 0 | | RTL | met |
 | logic_route, violations | 0 | 0 | | gate netlist | met |
 | logic_setup, slack | 0 ns | | 10.1 ns (slow) | gate netlist | met |
 | logic_hold, slack | 0 ns | | 0.155 ns (fast) | gate netlist | met |
-| outstage_zout_2mhz (drawn) | 5 ohm | 1.80 to 2.65 ohm | 4.92 ohm (ss_hot, 1.2 V) | extracted | pending |
-| pass_load_step (drawn) | 60 mV | 16.1 to 21.4 mV | 31.3 mV (ss_hot, 1.2 V) | extracted | pending |
-| r2rdet_handoff (drawn) | 0 mV | 63.7 mV | 6.7 mV (ss_cold) | extracted | pending |
+| outstage_zout_2mhz (drawn) | 5 ohm | 1.73 to 2.59 ohm | 4.63 ohm (ss_hot, 1.2 V) | extracted | pending |
+| pass_load_step (drawn) | 60 mV | 11.7 to 16.1 mV | 23.8 mV (ss_hot, 1.2 V) | extracted | pending |
+| r2rdet_handoff (drawn) | 0 mV | 63.6 mV | 6.45 mV (ss_cold) | extracted | pending |
 
 The track row of the project's own configuration moves IN in 40 mV levels
 and on 50 mV/us ramps across the hand-off, where the function bench steps it
-by 0.6 V or more. It fails at ff_hot where IN falls across the hand-off, at
-0 mA (8.88 mV in 40 mV levels, 8.19 mV on the ramp) and 1 mA (8.32 mV), and
-is met at the other 25 points. The offset row is met at tt, ss_hot and
-ff_cold and fails at ff_hot (9.18 mV) and at ss_cold (28.0 mV), where one
-sample in 30 reads 43.6 mV on the falling staircase. The stability row fails
-at ff_cold, 0.9 V in the global loop, broken at the OTA's inverting input
-INN, at no load and at ss_cold in the local loop, broken at the gate G of
-MPCS with the global loop held open at AC, at 1 mA. With the global loop
-closed the margin at G is lower, as the damping of 0.13 to 0.29 read from a
-small kick at no load shows. The three rows of the drawn configuration are
-met, but stay open until the undrawn blocks have a layout. The design notes
-give the attempts at each unmet row. The datasheet (doc/datasheet.rst) gives
-every figure with its conditions, the curves and the model's predictions.
+by 0.6 V or more. It fails at ff_hot where IN falls across the hand-off in
+40 mV levels, at 0 mA (8.43 mV) and 1 mA (8.13 mV), and is met at the other
+25 points. The offset row is met at tt, ss_hot and ff_cold and fails at
+ff_hot (9.85 mV) and at ss_cold (35.7 mV), where four samples in 30 read
+11.9 mV to 52.8 mV on the falling staircase. The stability row of the
+specification takes the lesser margin of the global loop, broken at the
+OTA's inverting input with the local loop closed, and of the local loop,
+broken at the gate G of MPCS with the global loop held open at AC; it is
+met. The project's own configuration also breaks the loop at G with every
+other loop closed: that reading is 48.5 deg or more at 1 and 2 mA, but at
+no load it is under 45 deg at eleven of twenty points, with 15.8 deg at
+ss_cold and 0.3 V the least, and the damping read from a small kick at no
+load is 0.17 to 0.36. The same configuration holds the output impedance at
+the four crossed corners (4.84 ohm at worst). The three rows of the drawn
+configuration are met, but stay open until the undrawn blocks have a
+layout. The design notes give the attempts at each unmet row. The datasheet
+(doc/datasheet.rst) gives every figure with its conditions, the curves and
+the model's predictions.
 
 The drawn blocks pass DRC and LVS. The table gives their areas.
 
 | Block | Area | Picture |
 |---|---|---|
-| olibuf_outstage | 53,174 um2 | doc/layout_olibuf_outstage.png |
+| olibuf_outstage | 53,615 um2 | doc/layout_olibuf_outstage.png |
 | olibuf_pass | 694 um2 | doc/layout_olibuf_pass.png |
 | olibuf_r2rdet | 90,402 um2 | doc/layout_olibuf_r2rdet.png |
 
@@ -143,7 +150,7 @@ On a fresh machine, from the repository root:
 |---|---|
 | `make run` | Main job at typical: the whole buffer on transistors wakes up under its sequencer and follows IN through 0.9 V, 0.3 V, AVDD-0.3 V and 0.9 V with 1 mA and 50 pF. The plot of OUT, IN, READY and the phases is written to build/function_tt.png. |
 | `make test` | Unit tests, then `signoff run` on the four configurations (olibuf, olibuf_crossed, olibuf_drawn, olibuf_own), then the pending list. It fails if any configuration fails. |
-| `make BENCH CORNER=ss_cold` | One bench at one corner (function, wakeup, ac, loadstep, offset, iq, ipd, handoff, stability, model). A crossed corner (sf_cold, fs_cold, ff_hot_low, ss_cold_fast_passives) runs in the crossed configuration. `make track CORNER=ff_hot` runs the track bench in the project's own configuration, at any of the nine corners. |
+| `make BENCH CORNER=ss_cold` | One bench at one corner (function, wakeup, ac, loadstep, offset, iq, ipd, handoff, stability, model). A crossed corner (sf_cold, fs_cold, ff_hot_low, ss_cold_fast_passives) runs in the crossed configuration. `make track CORNER=ff_hot` and `make stability_closed CORNER=ff_hot` run the track bench and the bench that breaks each loop with every other loop closed in the project's own configuration, at any of the nine corners. |
 | `make BLOCK CORNER=tt` | A block testbench on the schematics (loops, op, budget at VOUT=0.9 by default; bias_tb, ctl_tb, precharge_tb, seq_cosim_tb, ota_tb, r2rdet). |
 | `make layout`, `make pex`, `make layout-png` | The GDS of the drawn blocks in build/layout, their extracted netlists in build/pex, and the pictures in doc/. |
 | `make mismatch`, `make crossed-blocks` | Recorded runs outside CI: hand-off and offset at sf_cold and fs_cold and wake-up at ss_cold and tt with 10 samples each, and each block's shortest testbench at the crossed corners. Written to records/. |
@@ -167,7 +174,7 @@ The repository is laid out as the table shows.
 | model/ | The error-and-noise model |
 | scripts/ | The plots of the main job and of the datasheet |
 | benches/ | ngspice benches of the specification rows, benches/measure.py for their figures, benches/blocks/ for block testbenches |
-| signoff/ | Sign-off configurations (olibuf, olibuf_crossed, olibuf_drawn, and olibuf_own with the project's own track row), their shared cells and benches, the locked limits and the pending list |
+| signoff/ | Sign-off configurations (olibuf, olibuf_crossed, olibuf_drawn, and olibuf_own with the project's own rows: track, the loop at G with every other loop closed, and Zout at the crossed corners), their shared cells and benches, the locked limits and the pending list |
 | sizing/ | gm/ID deck, script, table and plot (the table and plot are generated by sizing/gmid.py) |
 | tests/ | Unit tests, planted faults (tests/faults/) |
 | doc/ | Datasheet, design review findings and design notes |

@@ -409,16 +409,23 @@ def kick_damping(t, v, start):
     return decrement / math.sqrt(math.pi ** 2 + decrement ** 2), peak
 
 
+def injection_table(paths):
+    """The columns of the injection runs of one load, which must share their
+    frequencies."""
+    table = {}
+    for path in paths:
+        run = read_table(path)
+        if "frequency" in table and not np.array_equal(table["frequency"], column(run, "frequency")):
+            raise MeasureError(f"{path}: the injection runs differ in frequency")
+        table.update(run)
+    return table
+
+
 def bench_stability(folder):
     worst = None
     for load in LOADS:
-        table = {}
-        for loop in ("global", "local"):
-            for injection in ("v", "i"):
-                run = read_table(os.path.join(folder, f"stability_{loop}_{injection}_{load}.dat"))
-                if "frequency" in table and not np.array_equal(table["frequency"], column(run, "frequency")):
-                    raise MeasureError(f"the injection runs at {load} differ in frequency")
-                table.update(run)
+        table = injection_table(os.path.join(folder, f"stability_{loop}_{injection}_{load}.dat")
+                                for loop in ("global", "local") for injection in ("v", "i"))
         margins = {loop: loop_margin(table, loop, load)[2] for loop in ("local", "global")}
         # the global reading is a margin only where the local loop, closed
         # during it, is stable
@@ -454,14 +461,8 @@ def bench_stability_closed(folder, ends, vout):
                     raise MeasureError(f"{end} {load}: {line} left the state of the arrival")
             if load == LOADS[0]:
                 emit(f"arrive_step_{end}_mv", (column(state, "out") - column(arrival, "out")) * 1e3)
-            table = {}
-            for loop in ("gate", "global"):
-                for injection in ("v", "i"):
-                    run = read_table(os.path.join(sub, f"closed_{loop}_{injection}_{load}.dat"))
-                    if "frequency" in table and not np.array_equal(table["frequency"],
-                                                                   column(run, "frequency")):
-                        raise MeasureError(f"the injection runs of {end} {load} differ in frequency")
-                    table.update(run)
+            table = injection_table(os.path.join(sub, f"closed_{loop}_{injection}_{load}.dat")
+                                    for loop in ("gate", "global") for injection in ("v", "i"))
             for loop in ("gate", "global"):
                 pm = loop_margin(table, loop, f"{end}_{load}")[2]
                 least[loop] = pm if least[loop] is None else min(least[loop], pm)

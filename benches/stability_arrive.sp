@@ -21,8 +21,9 @@ RPRE   off_src  PRE      1k
 * The operating point can settle on a zero-current bias state without a hint.
 .nodeset v(IBIAS)=0.7 v(OUT)={vstart}
 
-.csparam tramp = {1.01u + abs(vout - vstart) / 0.5e6}
-VIN    in_src   0        PWL(0 {vstart} 1u {vstart} {1.01u + abs(vout - vstart) / 0.5e6} {vout})
+.param tramp = {1.01u + abs(vout - vstart) / 0.5e6}
+.csparam tramp = {tramp}
+VIN    in_src   0        PWL(0 {vstart} 1u {vstart} {tramp} {vout})
 RIN    in_src   IN       1k
 
 XL     AVDD 0 IN OUT IBIAS EN_BIAS EN_AMP PRE CLOSE x y gp gd

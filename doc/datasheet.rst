@@ -84,7 +84,8 @@ EN_BIAS  output     DVDD    to olibuf_core
 EN_AMP   output     DVDD    to olibuf_core
 PRE      output     DVDD    to olibuf_core
 CLOSE    output     DVDD    to olibuf_core
-READY    output     DVDD    OUT is settled and may be used
+READY    output     DVDD    OUT is settled and may be used, with a load
+                            current (at no load see section 9.5)
 =======  =========  ======  ===================================================
 
 3 Operating conditions
@@ -463,8 +464,10 @@ described in the design notes with the run that showed it.
 
 - Wake-up at no load. OUT floats near 1.4 V in power-down and, when EN_AMP
   releases G, rises to about 1.7 V before the standing sink brings it to IN
-  about 0.3 us later (section 2.19). The wake-up row, at 1 mA, does not see
-  it.
+  about 0.3 us later (section 2.19). After the buffer has run, a wake-up at
+  no load can leave OUT ringing when READY rises, so that READY does not
+  mark a settled OUT; this fails at ss_cold with IN at 0.3 V. The wake-up
+  row, at 1 mA, sees neither.
 - A 10 pC kick at IN 0.3 V and no load started a limit cycle of about
   0.6 V at 5 MHz to 8 MHz on the stage before its switches were moved to the
   follower drains. On the present stage such kicks died out at tt, ss_cold,

@@ -25,14 +25,15 @@ class MeasureError(Exception):
 # Input
 # ---------------------------------------------------------------------------
 
-def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_rows(path):
+    """Column names and rows of values of a wrdata file written with
+    wr_vecnames."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two rows of data")
+    if not lines:
+        raise MeasureError(f"{path}: empty")
     names = lines[0]
     if len(set(names)) != len(names):
         raise MeasureError(f"{path}: repeated column names {names}")
@@ -44,25 +45,27 @@ def read_table(path):
             rows.append([float(field) for field in fields])
         except ValueError as error:
             raise MeasureError(f"{path}:{number}: {error}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
+    if not np.all(np.isfinite(rows)):
         raise MeasureError(f"{path}: values that are not finite")
+    return names, rows
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    names, rows = read_rows(path)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+    data = np.array(rows)
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
 def read_point(path):
     """The one row of values of a file of names and one row (an operating
     point written with wrdata), by name."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: missing")
-    with open(path) as handle:
-        rows = [line.split() for line in handle if line.strip()]
-    if len(rows) != 2 or len(rows[0]) != len(rows[1]) or len(set(rows[0])) != len(rows[0]):
-        raise MeasureError(f"{path}: not one row of values under distinct names")
-    try:
-        return {name: float(field) for name, field in zip(rows[0], rows[1])}
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from None
+    names, rows = read_rows(path)
+    if len(rows) != 1:
+        raise MeasureError(f"{path}: {len(rows)} rows of values, expected one")
+    return dict(zip(names, rows[0]))
 
 
 def column(table, name):

@@ -699,11 +699,23 @@ def test_closed_breaks_fail_without_a_run(tmp_path, missing):
         measure.bench_stability_closed(str(tmp_path), ("low", "high"), 0.9)
 
 
-def test_read_point_rejects_two_rows(tmp_path):
+@pytest.mark.parametrize("text", [
+    "avdd v(OUT)\n1.8 0.9\n1.8 0.9\n",
+    "avdd v(OUT)\n",
+    "avdd v(OUT)\n1.8 nan\n",
+    "avdd avdd\n1.8 0.9\n",
+])
+def test_read_point_refuses_other_than_one_finite_row(tmp_path, text):
     path = tmp_path / "op.dat"
-    path.write_text("avdd v(OUT)\n1.8 0.9\n1.8 0.9\n")
+    path.write_text(text)
     with pytest.raises(MeasureError):
         measure.read_point(str(path))
+
+
+def test_read_point_round_trip(tmp_path):
+    path = tmp_path / "op.dat"
+    path.write_text("v(OUT) v(s1)\n0.9 1.8\n")
+    assert measure.read_point(str(path)) == {"v(OUT)": 0.9, "v(s1)": 1.8}
 
 
 @pytest.mark.parametrize("missing", ["kick_2ma.dat", "stability_local_i_1ma.dat"])

@@ -647,6 +647,18 @@ proc mim {x y dev} {
     return [list $x $y [expr {$x + $w}] [expr {$y + $l}]]
 }
 
+# A column of capacitors at XCAP from Y up, each given as device, top-plate
+# net and bottom-plate net, 3 um apart; returns the next free Y.
+proc cap_column {xcap y caps} {
+    foreach {dev topnet botnet} $caps {
+        lassign [mim $xcap $y $dev] x1 y1 x2 y2
+        cap_wire $botnet $xcap [expr {$y1 + 3.0}] bottom
+        cap_wire $topnet $xcap [expr {$y1 + 6.0}] top
+        set y [expr {$y2 + 3.0}]
+    }
+    return $y
+}
+
 # Capacitor wires: fourth metal from a plate to the net's strap, with a
 # via3 on the strap. A bottom plate first leaves on a third-metal tab.
 proc cap_wire {net xcap y plate} {
@@ -865,25 +877,14 @@ proc olibuf_outstage {} {
     set xs [expr {$::xright + 1.0}]
     set xavdd [expr {$xs + 1.4 * [llength $nets]}]
     set xcap [expr {$xavdd + 1.4 + 3.0}]
-    set y 0.0
-    foreach {dev topnet botnet} {XCDN GN X  XCDP X GP  XT1C G1F AVSS  XT2C G2F AVSS  XCFN FN OUT  XCFP FP OUT} {
-        lassign [mim $xcap $y $dev] x1 y1 x2 y2
-        cap_wire $botnet $xcap [expr {$y1 + 3.0}] bottom
-        cap_wire $topnet $xcap [expr {$y1 + 6.0}] top
-        set y [expr {$y2 + 3.0}]
-    }
+    set y [cap_column $xcap 0.0 {XCDN GN X  XCDP X GP  XT1C G1F AVSS  XT2C G2F AVSS  XCFN FN OUT  XCFP FP OUT}]
     set ycz [expr {max($top, $y) + 3.0}]
-    mim 1.0 $ycz XCZ
+    set ycztop [lindex [mim 1.0 $ycz XCZ] 3]
     lappend ::capys(AVDD) $ycz
     lappend ::capys(GZ) [expr {$ycz - 2.0}]
     set ::capys(AVDD2) {}
-    foreach {dev topnet botnet} {XCV1 VB1 AVDD2  XCIP iosp AVDD2  XCV2 VB2 AVSS  XCIN iosn AVSS} {
-        lassign [mim $xcap $y $dev] x1 y1 x2 y2
-        cap_wire $botnet $xcap [expr {$y1 + 3.0}] bottom
-        cap_wire $topnet $xcap [expr {$y1 + 6.0}] top
-        set y [expr {$y2 + 3.0}]
-    }
-    if {$y > $ycz + 100.0} { error "the bias-line holds rise above XCZ" }
+    set y [cap_column $xcap $y {XCV1 VB1 AVDD2  XCIP iosp AVDD2  XCV2 VB2 AVSS  XCIN iosn AVSS}]
+    if {$y > $ycztop} { error "the bias-line holds rise above XCZ" }
 
     # straps
     set i 0

@@ -464,10 +464,10 @@ described in the design notes with the run that showed it.
 
 - Wake-up at no load. OUT floats near 1.4 V in power-down and, when EN_AMP
   releases G, rises to about 1.7 V before the standing sink brings it to IN
-  about 0.3 us later (section 2.19). After the buffer has run, a wake-up at
-  no load can leave OUT ringing when READY rises, so that READY does not
-  mark a settled OUT; this fails at ss_cold with IN at 0.3 V. The wake-up
-  row, at 1 mA, sees neither.
+  about 0.3 us later (section 2.19). At no load a wake-up, the first one
+  as well as one after the buffer has run, can leave OUT ringing when READY
+  rises, so that READY does not mark a settled OUT; both fail at ss_cold
+  with IN at 0.3 V. The wake-up row, at 1 mA, sees none of this.
 - A 10 pC kick at IN 0.3 V and no load started a limit cycle of about
   0.6 V at 5 MHz to 8 MHz on the stage before its switches were moved to the
   follower drains. On the present stage such kicks died out at tt, ss_cold,

@@ -257,13 +257,15 @@ OUT rises to about 1.7 V before the 150 uA sink brings it down to IN about
 at 1 mA, sees none of it. A G release that follows the local loop, or a
 sink that is stronger during PRE, would remove it.
 
-A wake-up at no load after the buffer has run fails at ss_cold with IN at
-0.3 V: PRE ends with OUT above IN, OUT rings after CLOSE, and READY rises
-while OUT is still ringing. It was seen with the sequencer driving the
-macro at 24 MHz, IN through 1 kOhm, 50 pF, no load, and PD raised for 1 us
-after a settled wake-up. The wake-up testbench runs its second wake-up at
-1 mA and 1.2 V only, so no run of the project's benches shows this case,
-and its figures are not given here.
+A wake-up at no load, the first one from the operating point with PD high
+as well as one after the buffer has run, fails at ss_cold with IN at 0.3 V:
+in both, PRE ends with OUT above IN, and READY rises while OUT is still
+ringing about IN. Both were seen with the wake-up testbench changed to IN
+0.3 V and no load, its sequencer driving the macro at 24 MHz with IN
+through 1 kOhm and 50 pF, and PD raised for 1 us between the two wake-ups.
+The wake-up testbench as committed runs both its wake-ups at 1 mA and 1.2 V
+only, so no run of the project's benches shows this case, and its figures
+are not given here.
 
 2.20 Hand-off in small steps
 ----------------------------
